@@ -1,0 +1,5 @@
+import sys
+
+from chmig.cli import main
+
+sys.exit(main())

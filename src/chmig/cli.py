@@ -1,0 +1,32 @@
+import importlib
+import sys
+
+COMMANDS = {
+    "rules": ("chmig.rules.reader", "read the kit's Magic tech file into rule tables"),
+    "lef": ("chmig.writers.lef", "write a LEF macro from a slice GDS"),
+    "size": ("chmig.schematic_size", "raise schematic device sizes to a table's minimum"),
+}
+
+
+def usage():
+    lines = ["usage: chmig COMMAND [ARGS]", "", "commands:"]
+    for name, (_, text) in COMMANDS.items():
+        lines.append(f"  {name:10s} {text}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] in ("-h", "--help", "help"):
+        print(usage())
+        return 0
+    name = argv.pop(0)
+    if name not in COMMANDS:
+        print(f"chmig: unknown command '{name}'\n\n{usage()}", file=sys.stderr)
+        return 2
+    module = importlib.import_module(COMMANDS[name][0])
+    return module.cli(argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
