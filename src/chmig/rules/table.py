@@ -12,8 +12,8 @@ class Contact:
     name: str
     layer: tuple
     border: int
-    size: int
-    spacing: int
+    grid_size: int
+    grid_spacing: int
 
 
 class RuleTable:
@@ -26,7 +26,7 @@ class RuleTable:
         self.layers = {name: tuple(entry["calma"]) for name, entry in data["layers"].items()}
         self.grow = data["grow"]
         self.contacts = {
-            name: Contact(name, tuple(entry["calma"]), entry["border"], entry["size"], entry["spacing"])
+            name: Contact(name, tuple(entry["calma"]), entry["border"], entry["grid_size"], entry["grid_spacing"])
             for name, entry in data["contacts"].items()
         }
 

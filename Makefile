@@ -1,0 +1,68 @@
+PDK_ROOT ?= /opt/pdk
+KIT ?= sky130A
+TECHFILE ?= $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).tech
+BASE_PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+CHMIG := PYTHONPATH=$(CURDIR)/src $(PYTHON) -m chmig
+BUILD := build
+
+SLICES := buf pfal_and2
+TEMPLATES := source
+CELLS := $(foreach t,$(TEMPLATES),$(addsuffix __$(t),$(SLICES)))
+
+GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CELLS)))
+SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(CELLS)))
+LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(CELLS)))
+TABLES := $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json $(BUILD)/rules/layermap.json
+RULE_SOURCES := $(wildcard src/chmig/rules/*.py)
+DRAW_SOURCES := $(wildcard src/chmig/geometry/*.py)
+
+.PHONY: all venv rules layouts schematics lef test signoff check pending clean
+.DELETE_ON_ERROR:
+
+all: rules layouts schematics lef
+
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check klayout networkx pytest
+	touch $@
+
+rules: $(TABLES)
+
+$(TABLES) &: $(RULE_SOURCES) $(VENV)/.stamp
+	$(CHMIG) rules --tech $(TECHFILE) -o $(BUILD)/rules
+
+layouts: $(GDS)
+
+$(BUILD)/gds/%__source.gds: slices/%.py templates/source.toml $(BUILD)/rules/min_sc.json $(DRAW_SOURCES)
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) slices/$*.py --template templates/source.toml \
+	  --rules $(BUILD)/rules/min_sc.json -o $@
+
+schematics: $(SCHEMATICS)
+
+$(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/size.py $(BUILD)/rules/min_sc.json
+	$(MAKE) --no-print-directory -f schematics/netlist.mk SLICE=$* OUT=$(BUILD)/schematic/xschem
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) schematics/size.py $(BUILD)/schematic/xschem/$*.spice \
+	  --rules $(BUILD)/rules/min_sc.json --cell $*__source -o $@
+
+lef: $(LEFS)
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/rules/layermap.json src/chmig/writers/lef.py
+	$(CHMIG) lef $< --layermap $(BUILD)/rules/layermap.json -o $@
+
+test: $(VENV)/.stamp
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/slices.toml
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: all test signoff pending
+
+clean:
+	rm -rf $(BUILD)
