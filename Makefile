@@ -50,8 +50,8 @@ $(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/size.py $(BUILD)
 
 lef: $(LEFS)
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/rules/layermap.json src/chmig/writers/lef.py
-	$(CHMIG) lef $< --layermap $(BUILD)/rules/layermap.json -o $@
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py
+	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
 
 test: $(VENV)/.stamp
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
