@@ -1,0 +1,412 @@
+import argparse
+import json
+import os
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+GRID_NM = 5
+
+# lef name, then layer map keys for drawing, text and pin purposes
+METALS = (
+    ("li1", "LI", "LITXT", "LIPIN"),
+    ("met1", "MET1", "MET1TXT", "MET1PIN"),
+    ("met2", "MET2", "MET2TXT", "MET2PIN"),
+    ("met3", "MET3", "MET3TXT", "MET3PIN"),
+)
+VIAS = (("li1", "MCON", "met1"), ("met1", "VIA1", "met2"), ("met2", "VIA2", "met3"))
+BOUNDARY_KEY = "BOUND"
+
+DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
+USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
+FIXED_USES = {"PC": "CLOCK", "VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+@dataclass
+class Port:
+    name: str
+    direction: str
+    use: str
+
+
+@dataclass
+class PortFile:
+    cell: str
+    boundary_nm: tuple
+    ports: list
+
+
+@dataclass
+class Pin:
+    port: Port
+    rects: dict = field(default_factory=dict)
+
+
+@dataclass
+class Macro:
+    name: str
+    size_nm: tuple
+    pins: list
+    obstructions: dict
+
+
+# inputs
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no {what}")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LefError(f"{path}: {what} is not valid JSON: {error}") from None
+
+
+def load_layer_map(path):
+    data = read_json(path, "layer map")
+    if not isinstance(data, dict):
+        raise LefError(f"{path}: layer map is not a JSON object")
+    needed = [key for _, *keys in METALS for key in keys]
+    needed += [via for _, via, _ in VIAS] + [BOUNDARY_KEY]
+    layers = {}
+    for key in needed:
+        entry = data.get(key)
+        if entry is None:
+            raise LefError(f"{path}: layer map has no {key}")
+        calma = entry.get("calma") if isinstance(entry, dict) else None
+        if not (isinstance(calma, list) and len(calma) == 2
+                and all(isinstance(number, int) and number >= 0 for number in calma)):
+            raise LefError(f"{path}: layer map entry {key} has no [layer, datatype] under 'calma'")
+        layers[key] = tuple(calma)
+    return layers
+
+
+def load_port_file(path):
+    data = read_json(path, "port file")
+    if not isinstance(data, dict):
+        raise LefError(f"{path}: port file is not a JSON object")
+
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not cell:
+        raise LefError(f"{path}: port file has no cell name")
+
+    boundary = data.get("boundary_nm")
+    if not (isinstance(boundary, list) and len(boundary) == 4
+            and all(isinstance(value, int) for value in boundary)):
+        raise LefError(f"{path}: boundary_nm must be four integers [x0, y0, x1, y1]")
+    for value in boundary:
+        if value % GRID_NM:
+            raise LefError(f"{path}: boundary_nm {boundary} is off the {GRID_NM} nm grid")
+    if boundary[0] >= boundary[2] or boundary[1] >= boundary[3]:
+        raise LefError(f"{path}: boundary_nm {boundary} is empty")
+
+    entries = data.get("ports")
+    if not isinstance(entries, list) or not entries:
+        raise LefError(f"{path}: port file lists no ports")
+    ports = []
+    seen = set()
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str)
+                                                  for key in ("name", "direction", "use")):
+            raise LefError(f"{path}: port {number} needs string name, direction and use")
+        port = Port(entry["name"], entry["direction"].upper(), entry["use"].upper())
+        if not port.name or any(character.isspace() for character in port.name):
+            raise LefError(f"{path}: port {number} has an unusable name '{port.name}'")
+        if port.name in seen:
+            raise LefError(f"{path}: port {port.name} is listed twice")
+        if port.direction not in DIRECTIONS:
+            raise LefError(f"{path}: port {port.name} has unknown direction {entry['direction']}")
+        if port.use not in USES:
+            raise LefError(f"{path}: port {port.name} has unknown use {entry['use']}")
+        if port.name in FIXED_USES and port.use != FIXED_USES[port.name]:
+            raise LefError(f"{path}: port {port.name} must have use {FIXED_USES[port.name]}, not {port.use}")
+        seen.add(port.name)
+        ports.append(port)
+    return PortFile(cell, tuple(boundary), ports)
+
+
+def load_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"{path}: cannot read the GDS: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
+        raise LefError(f"{path}: expected one top cell, found {len(tops)} ({names})")
+    return layout, tops[0]
+
+
+# geometry
+
+class Grid:
+    def __init__(self, layout, source):
+        self.dbu_nm = layout.dbu * 1000.0
+        step = GRID_NM / self.dbu_nm
+        if step < 1 or abs(step - round(step)) > 1e-9:
+            raise LefError(f"{source}: database unit {layout.dbu} um does not divide the {GRID_NM} nm grid")
+        self.step = round(step)
+        self.source = source
+
+    def nm(self, value):
+        return value // self.step * GRID_NM
+
+    def at(self, point):
+        return f"({point.x * self.dbu_nm / 1000:g}, {point.y * self.dbu_nm / 1000:g}) um"
+
+    def check_region(self, region, lef_name):
+        for polygon in region.each():
+            for point in list(polygon.each_point_hull()) + [
+                    point for hole in range(polygon.holes()) for point in polygon.each_point_hole(hole)]:
+                if point.x % self.step or point.y % self.step:
+                    raise LefError(f"{self.source}: {lef_name} vertex {self.at(point)} is off the {GRID_NM} nm grid")
+
+
+def rectangles(region, grid, lef_name):
+    rects = []
+    pieces = region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+    for polygon in pieces.each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise LefError(f"{grid.source}: {lef_name} shape near {grid.at(box.p1)} is not Manhattan "
+                           f"and cannot be written as RECT")
+        rects.append((grid.nm(box.left), grid.nm(box.bottom), grid.nm(box.right), grid.nm(box.top)))
+    return sorted(rects, key=lambda rect: (rect[1], rect[0], rect[3], rect[2]))
+
+
+def find_layer(layout, calma):
+    return layout.find_layer(db.LayerInfo(*calma))
+
+
+def top_labels(layout, top, layer_map):
+    labels = {}
+    for lef_name, drawing, text, pin in METALS:
+        for key in (drawing, text, pin):
+            index = find_layer(layout, layer_map[key])
+            if index is None:
+                continue
+            for shape in top.shapes(index).each(db.Shapes.STexts):
+                point = db.Point(shape.text.x, shape.text.y)
+                labels.setdefault(shape.text_string, []).append((lef_name, key, point))
+    return labels
+
+
+def boundary_box(layout, top, layer_map, grid, ports_file, port_boundary):
+    index = find_layer(layout, layer_map[BOUNDARY_KEY])
+    region = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+    if region.is_empty():
+        return port_boundary
+    region.merge()
+    grid.check_region(region, "boundary")
+    if region.count() != 1 or not region[0].is_box():
+        raise LefError(f"{grid.source}: the boundary layer holds more than one rectangle")
+    box = region[0].bbox()
+    drawn = (grid.nm(box.left), grid.nm(box.bottom), grid.nm(box.right), grid.nm(box.top))
+    if drawn != port_boundary:
+        raise LefError(f"{grid.source}: boundary {list(drawn)} nm differs from {list(port_boundary)} nm "
+                       f"in {ports_file}")
+    return drawn
+
+
+# nets across li1 to met3, extracted only when one port's labels sit on separate shapes
+class NetProbe:
+    def __init__(self, layout, top, layer_map):
+        self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.layers = {}
+        for lef_name, drawing, _, _ in METALS:
+            self.layers[lef_name] = self.netlist.make_layer(layout.layer(db.LayerInfo(*layer_map[drawing])), lef_name)
+        for lower, via, upper in VIAS:
+            cut = self.netlist.make_layer(layout.layer(db.LayerInfo(*layer_map[via])), via)
+            self.netlist.connect(cut)
+            self.netlist.connect(self.layers[lower], cut)
+            self.netlist.connect(cut, self.layers[upper])
+        for region in self.layers.values():
+            self.netlist.connect(region)
+        self.netlist.extract_netlist()
+
+    def net(self, lef_name, point):
+        net = self.netlist.probe_net(self.layers[lef_name], point)
+        return None if net is None else net.cluster_id
+
+
+def build_macro(layout, top, port_file, layer_map, source="layout", ports_source="port file"):
+    grid = Grid(layout, source)
+
+    if top.name != port_file.cell:
+        raise LefError(f"{source}: top cell {top.name} differs from cell {port_file.cell} in {ports_source}")
+
+    boundary = boundary_box(layout, top, layer_map, grid, ports_source, port_file.boundary_nm)
+    if boundary[:2] != (0, 0):
+        raise LefError(f"{source}: boundary {list(boundary)} nm must start at the origin")
+
+    # labels are read before flattening, because only top-cell labels are ports
+    labels = top_labels(layout, top, layer_map)
+    layout = layout.dup()
+    top = layout.cell(top.cell_index())
+    layout.flatten(top.cell_index(), -1, True)
+
+    # merged metal per layer
+    metal = {}
+    for lef_name, drawing, _, _ in METALS:
+        index = find_layer(layout, layer_map[drawing])
+        region = db.Region(top.shapes(index)) if index is not None else db.Region()
+        grid.check_region(region, lef_name)
+        metal[lef_name] = region.merged()
+
+    # pin shapes
+    probe = None
+    pins = []
+    taken = {lef_name: db.Region() for lef_name in metal}
+    owners = {}
+    for port in port_file.ports:
+        found = labels.get(port.name)
+        if not found:
+            raise LefError(f"{source}: port {port.name} has no label on li1 to met3 in top cell {top.name}")
+
+        pieces = []
+        for lef_name, key, point in found:
+            marker = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            piece = metal[lef_name].interacting(marker)
+            if piece.is_empty():
+                raise LefError(f"{source}: label {port.name} on {key} at {grid.at(point)} "
+                               f"has no drawn {lef_name} under it")
+            if not any(lef_name == other and (piece ^ known).is_empty() for other, known, _ in pieces):
+                pieces.append((lef_name, piece, point))
+
+        if len(pieces) > 1:
+            if probe is None:
+                probe = NetProbe(layout, top, layer_map)
+            nets = {probe.net(lef_name, point) for lef_name, _, point in pieces}
+            if len(nets) != 1 or None in nets:
+                where = ", ".join(f"{lef_name} {grid.at(point)}" for lef_name, _, point in pieces)
+                raise LefError(f"{source}: port {port.name} is labelled on shapes that are not connected: {where}")
+
+        pin = Pin(port)
+        for lef_name, piece, _ in pieces:
+            for other, region in owners.get(lef_name, []):
+                if other != port.name and not (region & piece).is_empty():
+                    raise LefError(f"{source}: ports {other} and {port.name} label the same {lef_name} shape")
+            owners.setdefault(lef_name, []).append((port.name, piece))
+            taken[lef_name] += piece
+        for lef_name, _, _, _ in METALS:
+            owned = db.Region()
+            for lef_other, piece, _ in pieces:
+                if lef_other == lef_name:
+                    owned += piece
+            if not owned.is_empty():
+                pin.rects[lef_name] = rectangles(owned.merged(), grid, lef_name)
+        pins.append(pin)
+
+    # everything else is an obstruction
+    obstructions = {}
+    for lef_name, region in metal.items():
+        rest = region - taken[lef_name]
+        if not rest.is_empty():
+            obstructions[lef_name] = rectangles(rest, grid, lef_name)
+
+    size = (boundary[2] - boundary[0], boundary[3] - boundary[1])
+    return Macro(top.name, size, pins, obstructions)
+
+
+# output
+
+def um(nanometres):
+    sign = "-" if nanometres < 0 else ""
+    whole, fraction = divmod(abs(nanometres), 1000)
+    return f"{sign}{whole}.{fraction:03d}"
+
+
+def rect_lines(rects, indent):
+    return [f"{indent}RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;" for x0, y0, x1, y1 in rects]
+
+
+def format_lef(macro):
+    lines = [
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {macro.name}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0.000 0.000 ;",
+        f"  FOREIGN {macro.name} 0.000 0.000 ;",
+        f"  SIZE {um(macro.size_nm[0])} BY {um(macro.size_nm[1])} ;",
+        "  SYMMETRY X Y ;",
+    ]
+    for pin in macro.pins:
+        lines += [
+            f"  PIN {pin.port.name}",
+            f"    DIRECTION {pin.port.direction} ;",
+            f"    USE {pin.port.use} ;",
+            "    PORT",
+        ]
+        for lef_name, rects in pin.rects.items():
+            lines.append(f"      LAYER {lef_name} ;")
+            lines += rect_lines(rects, "        ")
+        lines += ["    END", f"  END {pin.port.name}"]
+    if macro.obstructions:
+        lines.append("  OBS")
+        for lef_name, rects in macro.obstructions.items():
+            lines.append(f"    LAYER {lef_name} ;")
+            lines += rect_lines(rects, "      ")
+        lines.append("  END")
+    lines += [f"END {macro.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def write_lef(gds_path, ports_path, layer_map_path, output):
+    output = Path(output)
+
+    # an old view must not outlive a failed run
+    if output.is_dir():
+        raise LefError(f"{output}: is a folder")
+    output.unlink(missing_ok=True)
+
+    layer_map = load_layer_map(layer_map_path)
+    port_file = load_port_file(ports_path)
+    layout, top = load_layout(gds_path)
+    macro = build_macro(layout, top, port_file, layer_map, source=str(gds_path), ports_source=str(ports_path))
+    text = format_lef(macro)
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=output.parent, prefix=f".{output.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, output)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return macro
+
+
+def cli(argv):
+    parser = argparse.ArgumentParser(prog="chmig lef", description="write a LEF macro from a slice GDS")
+    parser.add_argument("gds", help="slice layout")
+    parser.add_argument("--ports", required=True, help="port file written next to the GDS")
+    parser.add_argument("--layermap", required=True, help="layer map of the rule reader")
+    parser.add_argument("-o", "--output", required=True, help="LEF file to write")
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as exit:
+        return exit.code if isinstance(exit.code, int) else 2
+
+    try:
+        macro = write_lef(args.gds, args.ports, args.layermap, args.output)
+    except LefError as error:
+        print(f"chmig lef: {error}", file=sys.stderr)
+        return 1
+    print(f"chmig lef: wrote {args.output} ({macro.name}, {len(macro.pins)} pins)")
+    return 0
