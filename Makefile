@@ -43,7 +43,7 @@ $(BUILD)/gds/%__source.gds: slices/%.py templates/source.toml $(BUILD)/rules/min
 
 schematics: $(SCHEMATICS)
 
-$(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/size.py $(BUILD)/rules/min_sc.json
+$(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/%.sym schematics/size.py $(BUILD)/rules/min_sc.json
 	$(MAKE) --no-print-directory -f schematics/netlist.mk SLICE=$* OUT=$(BUILD)/schematic/xschem
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) schematics/size.py $(BUILD)/schematic/xschem/$*.spice \
 	  --rules $(BUILD)/rules/min_sc.json --cell $*__source -o $@

@@ -78,7 +78,7 @@ def test_each_kind(tmp_path):
     path = snippet(tmp_path, "kinds.drc")
     rules = Reader(path).rules
     kinds = {rule["kind"] for rule in rules}
-    assert kinds == {"width", "spacing", "surround", "overhang", "area", "fet_width"}
+    assert kinds == {"width", "spacing", "surround", "overhang", "area", "fet_width", "edge"}
 
     poly_width = by_name(rules, "poly.1a")[0]
     assert poly_width["kind"] == "width" and poly_width["value"] == 150 and "other" not in poly_width
@@ -109,8 +109,14 @@ def test_each_kind(tmp_path):
     assert "pc" in widths[420]["poly"] and "other" not in widths[420]
     assert widths[420]["key"] == "diff/tap.2:*poly:allfetsstd"
 
-    # skipped keywords leave nothing behind, including the poly.6 edge rule
-    for name in ("poly.6", "met1.3b", "poly.11", "x.3a", "diff/tap.4", "licon.16"):
+    # an edge between plain lists is kept, a butting-junction edge is not
+    gate_tap = by_name(rules, "poly.6")
+    assert len(gate_tap) == 1 and gate_tap[0]["kind"] == "edge" and gate_tap[0]["value"] == 300
+    assert "psd" in gate_tap[0]["types"] and "ndiff" in gate_tap[0]["other"]
+    assert not by_name(rules, "psd.5a")
+
+    # skipped keywords leave nothing behind
+    for name in ("met1.3b", "poly.11", "x.3a", "diff/tap.4", "licon.16"):
         assert not by_name(rules, name), name
 
 

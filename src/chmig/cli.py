@@ -4,7 +4,6 @@ import sys
 COMMANDS = {
     "rules": ("chmig.rules.reader", "read the kit's Magic tech file into rule tables"),
     "lef": ("chmig.writers.lef", "write a LEF macro from a slice GDS"),
-    "size": ("chmig.schematic_size", "raise schematic device sizes to a table's minimum"),
 }
 
 

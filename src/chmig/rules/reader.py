@@ -408,7 +408,7 @@ class DrcReader:
             raise self.tech.error(line, "garbled edge4way line")
         name = rule_name(words[7])
         if name != FET_WIDTH:
-            return None
+            return self.read_edge(line, name)
 
         # the poly list is the edge, the FET list is what must be wide enough
         _, poly, fets, value = words[:4]
@@ -416,6 +416,16 @@ class DrcReader:
         key = ":".join([name, poly, fets])
         value = self.value(line, value)
         return self.rule(line, "fet_width", name, str(words[7]), value, fets, key=key, poly=poly_types)
+
+    def read_edge(self, line, name):
+        # only edges between two plain layer lists are kept (poly.6 is one); lists with
+        # negation, grouping or a plane stand for butting-junction checks the drawing never meets
+        words = line.words
+        _, first, second, value = words[:4]
+        if name is None or any(mark in str(word) for word in (first, second) for mark in "~()/"):
+            return None
+        value = self.value(line, value)
+        return self.rule(line, "edge", name, str(words[7]), value, first, second)
 
     # via tiles
 

@@ -22,6 +22,8 @@ drc
 	"Transistor in standard cell width < %d (diff/tap.2)"
  edge4way *psd *ndiff 300 ~(nfet,scnfet)/a *psd 300 \
 	"Butting P-tap spacing to NMOS gate < %d (poly.6)"
+ edge4way (*ndiff)/a ~(*ndiff,*psd)/a 125 ~(*psd)/a (*psd)/a 125 \
+	"N-Diffusion to P-tap spacing < %d across butted junction (psd.5a)"
 
  spacing ndc,pdc nfet,pfet 55 touching_illegal "Diffusion contact to gate < %d (licon.11)"
  spacing ndc,pdc scnfet,scpfet 50 touching_illegal \
