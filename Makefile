@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 KIT ?= sky130A
 TECHFILE ?= $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).tech
 BASE_PYTHON ?= python3
-VENV ?= .venv
+VENV ?= $(CURDIR)/.venv
 PYTHON := $(VENV)/bin/python
 CHMIG := PYTHONPATH=$(CURDIR)/src $(PYTHON) -m chmig
 BUILD := build
@@ -18,7 +18,7 @@ TABLES := $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json $(BUILD)/rules/laye
 RULE_SOURCES := $(wildcard src/chmig/rules/*.py)
 DRAW_SOURCES := $(wildcard src/chmig/geometry/*.py)
 
-.PHONY: all venv rules layouts schematics lef test signoff check pending clean
+.PHONY: all venv rules layouts schematics lef test signoff check pending clean fault-cell
 .DELETE_ON_ERROR:
 
 all: rules layouts schematics lef
@@ -52,6 +52,12 @@ lef: $(LEFS)
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
+
+# one cell's chain alone, for a planted fault; its earlier outputs go first
+fault-cell: $(VENV)/.stamp
+	test -n "$(CELL)"
+	rm -f $(TABLES) $(BUILD)/gds/$(CELL).gds $(BUILD)/gds/$(CELL).json
+	$(MAKE) --no-print-directory $(BUILD)/gds/$(CELL).gds
 
 test: $(VENV)/.stamp
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests

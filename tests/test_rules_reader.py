@@ -258,7 +258,7 @@ def test_kit_picks_its_own_tech_file(tmp_path, monkeypatch):
 def test_snippet_tables(tmp_path):
     out = build(tmp_path, snippet(tmp_path, "kinds.drc"))
     layer_map = json.loads((out / "layermap.json").read_text())
-    assert layer_map["MET1"] == [68, 20] and layer_map["MET1PIN"] == [68, 16]
+    assert layer_map["MET1"] == {"calma": [68, 20]} and layer_map["MET1PIN"] == {"calma": [68, 16]}
     assert "PI1" not in layer_map
 
     table = RuleTable.load(out / "min_sc.json")
@@ -318,7 +318,8 @@ def test_installed_via_conversion_and_grow(installed):
     assert table.contact("licon").border == 0 and table.contact("mcon").border == 0
 
     layer_map = json.loads((out / "layermap.json").read_text())
-    assert layer_map["NWELL"] == [64, 20] and layer_map["STDCELL"] == [81, 4] and layer_map["MCON"] == [67, 44]
+    assert layer_map["NWELL"]["calma"] == [64, 20] and layer_map["STDCELL"]["calma"] == [81, 4]
+    assert layer_map["MCON"]["calma"] == [67, 44]
     assert table.layer("MET1PIN") == (68, 16)
 
 

@@ -551,7 +551,7 @@ def write(out, reader):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     contents = {f"{name}.json": reader.table(name) for name in TABLES}
-    contents["layermap.json"] = reader.layer_map
+    contents["layermap.json"] = {name: {"calma": calma} for name, calma in reader.layer_map.items()}
     staged = [(out / f".{file_name}.tmp", out / file_name, data) for file_name, data in contents.items()]
     try:
         for temporary, _, data in staged:
