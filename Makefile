@@ -59,16 +59,19 @@ fault-cell: $(VENV)/.stamp
 	rm -f $(TABLES) $(BUILD)/gds/$(CELL).gds $(BUILD)/gds/$(CELL).json
 	$(MAKE) --no-print-directory $(BUILD)/gds/$(CELL).gds
 
+# each stage prints its own time, so CI can hold it against the budget
+TIMED = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+
 test: $(VENV)/.stamp
-	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
+	@$(call TIMED,PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests,unit tests)
 
 signoff: all
-	signoff run signoff/slices.toml
+	@$(call TIMED,signoff run signoff/slices.toml; verdict=$$?; $(MAKE) --no-print-directory pending; (exit $$verdict),signoff slices)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: all test signoff pending
+check: all test signoff
 
 clean:
 	rm -rf $(BUILD)

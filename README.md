@@ -1,0 +1,43 @@
+# chmig
+
+On a fresh machine, from the root of a clone:
+
+    make          # rule tables, slice layouts, schematic netlists and LEF on the default templates
+    make check    # unit tests, then signoff run on everything just built
+
+The project needs `signoff`, the sign-off command installed on the machine, and a library is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure stands on the pending list (`signoff/pending`) and is not a sign-off.
+
+chmig retargets pitch-matched adiabatic datapath slices on SKY130 (2N-2N2P, PFAL and ECRL gates driven by a four-phase power clock). A slice is drawn once at minimum standard-cell rules by the project's own klayout.db generator, and chmig moves it to a relaxed drawing with redundant contacts or to another slice pitch. The rule tables are read from the kit's Magic technology file, so no rule value is typed into a generator.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| Python 3.11 or newer | chmig itself; `make` puts klayout, networkx and pytest from PyPI into `.venv` |
+| Magic, Netgen, KLayout, ngspice, xschem | called in batch by the flow and by `signoff` |
+| `signoff` | DRC, LVS, extraction, LEF, originality, model and fault checks |
+| sky130A under `PDK_ROOT` (default `/opt/pdk`) | Magic technology file, xschem symbols, device models |
+
+`.ci/run` is what CI runs on a clean clone: it installs the Debian and PyPI packages it uses, stops if a machine tool is missing, runs `make check` and prints the time of each stage.
+
+## Flow
+
+| target | writes |
+|---|---|
+| `make rules` | `build/rules/min_sc.json`, `min.json`, `layermap.json` from `sky130A.tech` |
+| `make layouts` | `build/gds/SLICE__TEMPLATE.gds` and its port file, from `slices/SLICE.py` |
+| `make schematics` | `build/schematic/SLICE__TEMPLATE.spice`, netlisted by xschem from `schematics/SLICE.sch` and sized by `schematics/size.py` |
+| `make lef` | `build/lef/SLICE__TEMPLATE.lef` |
+| `make test` | pytest over `tests/` |
+| `make signoff` | `signoff run signoff/slices.toml`, then the pending list |
+
+Cell names carry the template (`pfal_and2__source`). The committed LEF views in `lef/` are compared with the rebuilt ones by `signoff`.
+
+## Slices built
+
+| slice | function | ports | template |
+|---|---|---|---|
+| `buf` | 2N-2N2P buffer, Y = A | A A_N Y Y_N PC VDD VSS | source |
+| `pfal_and2` | PFAL AND2/NAND2, Y = A & B | A A_N B B_N Y Y_N PC VDD VSS | source |
+
+Everything else that the requirements name is listed in `signoff/pending` with its reason.
