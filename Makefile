@@ -11,6 +11,10 @@ SLICES := buf pfal_and2
 TEMPLATES := source
 CELLS := $(foreach t,$(TEMPLATES),$(addsuffix __$(t),$(SLICES)))
 
+STACKS := mixed__source
+STACK_GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(STACKS)))
+STACK_SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(STACKS)))
+
 GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CELLS)))
 SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(CELLS)))
 LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(CELLS)))
@@ -18,10 +22,10 @@ TABLES := $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json $(BUILD)/rules/laye
 RULE_SOURCES := $(wildcard src/chmig/rules/*.py)
 DRAW_SOURCES := $(wildcard src/chmig/geometry/*.py)
 
-.PHONY: all venv rules layouts schematics lef test signoff check pending clean fault-cell
+.PHONY: all venv rules layouts schematics lef stacks test signoff check pending clean fault-cell
 .DELETE_ON_ERROR:
 
-all: rules layouts schematics lef
+all: rules layouts schematics lef stacks
 
 venv: $(VENV)/.stamp
 
@@ -37,18 +41,28 @@ $(TABLES) &: $(RULE_SOURCES) $(VENV)/.stamp
 
 layouts: $(GDS)
 
-$(BUILD)/gds/%__source.gds: slices/%.py templates/source.toml $(BUILD)/rules/min_sc.json $(DRAW_SOURCES)
+$(GDS): $(BUILD)/gds/%__source.gds: slices/%.py templates/source.toml $(BUILD)/rules/min_sc.json $(DRAW_SOURCES)
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) slices/$*.py --template templates/source.toml \
 	  --rules $(BUILD)/rules/min_sc.json -o $@
 
 schematics: $(SCHEMATICS)
 
-$(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/%.sym schematics/size.py $(BUILD)/rules/min_sc.json
+$(SCHEMATICS): $(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/%.sym schematics/size.py $(BUILD)/rules/min_sc.json
 	$(MAKE) --no-print-directory -f schematics/netlist.mk SLICE=$* OUT=$(BUILD)/schematic/xschem
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) schematics/size.py $(BUILD)/schematic/xschem/$*.spice \
 	  --rules $(BUILD)/rules/min_sc.json --cell $*__source -o $@
 
 lef: $(LEFS)
+
+STACK_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS)))
+
+stacks: $(STACK_GDS) $(STACK_SCHEMATICS) $(STACK_LEFS)
+
+$(STACK_GDS): $(BUILD)/gds/%__source.gds: templates/source.toml $(GDS) src/chmig/writers/stack.py
+	$(CHMIG) stack layout --template templates/source.toml --stack $* -o $@
+
+$(STACK_SCHEMATICS): $(BUILD)/schematic/%__source.spice: templates/source.toml $(SCHEMATICS) src/chmig/writers/stack.py
+	$(CHMIG) stack netlist --template templates/source.toml --stack $* -o $@
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
@@ -66,7 +80,7 @@ test: $(VENV)/.stamp
 	@$(call TIMED,PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests,unit tests)
 
 signoff: all
-	@$(call TIMED,signoff run signoff/slices.toml; verdict=$$?; $(MAKE) --no-print-directory pending; (exit $$verdict),signoff slices)
+	@$(call TIMED,signoff run signoff/slices.toml; verdict=$$?; signoff run signoff/stacks.toml || verdict=1; $(MAKE) --no-print-directory pending; (exit $$verdict),signoff)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -6,14 +6,14 @@ MACRO buf__source
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN buf__source 0.000 0.000 ;
-  SIZE 2.760 BY 3.680 ;
+  SIZE 2.760 BY 4.140 ;
   SYMMETRY X Y ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.835 1.225 2.165 1.395 ;
+        RECT 1.835 1.235 2.165 1.405 ;
     END
   END A
   PIN A_N
@@ -21,7 +21,7 @@ MACRO buf__source
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 1.225 0.485 1.395 ;
+        RECT 0.155 1.235 0.485 1.405 ;
     END
   END A_N
   PIN Y
@@ -29,7 +29,7 @@ MACRO buf__source
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.625 0.710 0.855 2.885 ;
+        RECT 0.625 0.720 0.855 3.345 ;
     END
   END Y
   PIN Y_N
@@ -37,7 +37,7 @@ MACRO buf__source
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 1.465 0.710 1.695 2.885 ;
+        RECT 1.465 0.720 1.695 3.345 ;
     END
   END Y_N
   PIN PC
@@ -45,7 +45,7 @@ MACRO buf__source
     USE CLOCK ;
     PORT
       LAYER met2 ;
-        RECT 1.010 0.000 1.310 3.680 ;
+        RECT 1.010 0.000 1.310 4.140 ;
     END
   END PC
   PIN VDD
@@ -53,7 +53,7 @@ MACRO buf__source
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.200 2.760 3.680 ;
+        RECT 0.000 3.660 2.760 4.140 ;
     END
   END VDD
   PIN VSS
@@ -67,19 +67,19 @@ MACRO buf__source
   OBS
     LAYER li1 ;
       RECT 0.000 0.000 2.760 0.480 ;
-      RECT 0.235 0.480 0.405 1.020 ;
-      RECT 1.075 0.480 1.245 1.020 ;
-      RECT 1.915 0.480 2.085 1.020 ;
-      RECT 0.655 0.690 0.825 1.020 ;
-      RECT 1.495 0.690 1.665 1.020 ;
-      RECT 0.785 1.225 1.665 1.395 ;
-      RECT 0.655 1.905 1.535 2.075 ;
-      RECT 0.655 2.575 0.825 2.905 ;
-      RECT 1.075 2.575 1.245 2.905 ;
-      RECT 1.495 2.575 1.665 2.905 ;
-      RECT 0.000 3.200 2.760 3.680 ;
+      RECT 0.235 0.480 0.405 1.030 ;
+      RECT 1.075 0.480 1.245 1.030 ;
+      RECT 1.915 0.480 2.085 1.030 ;
+      RECT 0.655 0.700 0.825 1.030 ;
+      RECT 1.495 0.700 1.665 1.030 ;
+      RECT 0.785 1.235 1.665 1.405 ;
+      RECT 0.655 1.915 1.535 2.085 ;
+      RECT 0.655 3.035 0.825 3.365 ;
+      RECT 1.075 3.035 1.245 3.365 ;
+      RECT 1.495 3.035 1.665 3.365 ;
+      RECT 0.000 3.660 2.760 4.140 ;
     LAYER met1 ;
-      RECT 1.030 2.580 1.290 2.900 ;
+      RECT 1.030 3.040 1.290 3.360 ;
   END
 END buf__source
 

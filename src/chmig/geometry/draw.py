@@ -206,7 +206,9 @@ class Row:
         self.tap_height = r.licon + 2 * r.diff_licon
 
         tap_gap = max(r.diff_space, r.gate_tap)
-        self.ptap = (r.implant_grow, r.implant_grow + self.tap_height)
+        # the p-tap keeps half the tap spacing from the edge, so taps of slices sharing VSS stay apart
+        tap_inset = max(r.implant_grow, snap_up(r.diff_space // 2))
+        self.ptap = (tap_inset, tap_inset + self.tap_height)
         self.ndiff = (self.ptap[1] + tap_gap, self.ptap[1] + tap_gap + r.nfet_width)
 
         self.ntap = (height - r.ntap_well - self.tap_height, height - r.ntap_well)

@@ -41,12 +41,14 @@ class PortFile:
     cell: str
     boundary_nm: tuple
     ports: list
+    joined: tuple = ()
 
 
 @dataclass
 class Pin:
     port: Port
     rects: dict = field(default_factory=dict)
+    more_ports: list = field(default_factory=list)
 
 
 @dataclass
@@ -129,7 +131,11 @@ def load_port_file(path):
             raise LefError(f"{path}: port {port.name} must have use {FIXED_USES[port.name]}, not {port.use}")
         seen.add(port.name)
         ports.append(port)
-    return PortFile(cell, tuple(boundary), ports)
+
+    joined = data.get("joined", [])
+    if not isinstance(joined, list) or not all(isinstance(name, str) and name in seen for name in joined):
+        raise LefError(f"{path}: joined must list ports of the file")
+    return PortFile(cell, tuple(boundary), ports, tuple(joined))
 
 
 def load_layout(path):
@@ -284,13 +290,22 @@ def build_macro(layout, top, port_file, layer_map, source="layout", ports_source
             if not any(lef_name == other and (piece ^ known).is_empty() for other, known, _ in pieces):
                 pieces.append((lef_name, piece, point))
 
+        groups = [pieces]
         if len(pieces) > 1:
             if probe is None:
                 probe = NetProbe(layout, top, layer_map)
-            nets = {probe.net(lef_name, point) for lef_name, _, point in pieces}
-            if len(nets) != 1 or None in nets:
-                where = ", ".join(f"{lef_name} {grid.at(point)}" for lef_name, _, point in pieces)
-                raise LefError(f"{source}: port {port.name} is labelled on shapes that are not connected: {where}")
+            nets = [probe.net(lef_name, point) for lef_name, _, point in pieces]
+            if len(set(nets)) != 1 or None in nets:
+                if port.name not in port_file.joined or None in nets:
+                    where = ", ".join(f"{lef_name} {grid.at(point)}" for lef_name, _, point in pieces)
+                    raise LefError(f"{source}: port {port.name} is labelled on shapes that are not connected: {where}")
+
+                # a joined port gets one PORT for each piece, and the level above connects them
+                by_net = {}
+                for net, piece in zip(nets, pieces):
+                    by_net.setdefault(net, []).append(piece)
+                groups = [by_net[net] for net in sorted(by_net, key=lambda net: min(
+                    (p[2].y, p[2].x) for p in by_net[net]))]
 
         pin = Pin(port)
         for lef_name, piece, _ in pieces:
@@ -299,13 +314,17 @@ def build_macro(layout, top, port_file, layer_map, source="layout", ports_source
                     raise LefError(f"{source}: ports {other} and {port.name} label the same {lef_name} shape")
             owners.setdefault(lef_name, []).append((port.name, piece))
             taken[lef_name] += piece
-        for lef_name, _, _, _ in METALS:
-            owned = db.Region()
-            for lef_other, piece, _ in pieces:
-                if lef_other == lef_name:
-                    owned += piece
-            if not owned.is_empty():
-                pin.rects[lef_name] = rectangles(owned.merged(), grid, lef_name)
+        for number, group in enumerate(groups):
+            rects = pin.rects if number == 0 else {}
+            for lef_name, _, _, _ in METALS:
+                owned = db.Region()
+                for lef_other, piece, _ in group:
+                    if lef_other == lef_name:
+                        owned += piece
+                if not owned.is_empty():
+                    rects[lef_name] = rectangles(owned.merged(), grid, lef_name)
+            if number:
+                pin.more_ports.append(rects)
         pins.append(pin)
 
     # everything else is an obstruction
@@ -349,12 +368,14 @@ def format_lef(macro):
             f"  PIN {pin.port.name}",
             f"    DIRECTION {pin.port.direction} ;",
             f"    USE {pin.port.use} ;",
-            "    PORT",
         ]
-        for lef_name, rects in pin.rects.items():
-            lines.append(f"      LAYER {lef_name} ;")
-            lines += rect_lines(rects, "        ")
-        lines += ["    END", f"  END {pin.port.name}"]
+        for port_rects in [pin.rects] + pin.more_ports:
+            lines.append("    PORT")
+            for lef_name, rects in port_rects.items():
+                lines.append(f"      LAYER {lef_name} ;")
+                lines += rect_lines(rects, "        ")
+            lines.append("    END")
+        lines.append(f"  END {pin.port.name}")
     if macro.obstructions:
         lines.append("  OBS")
         for lef_name, rects in macro.obstructions.items():

@@ -1,0 +1,186 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below gives the failing case, its
+severity, the fix taken into the design and the test or run that covers it.
+Where the part is not built yet, the row names the work that will build it and
+the pending row that holds it open. Runs named here are ``signoff run
+signoff/slices.toml`` and ``make test`` on the commit that adds the row.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A reader patched to read mcon.2 as 0.17 um is stopped by the deck
+       cross-check, so no GDS is drawn and the fault run judges stale GDS.
+       A patch on the unused ``squares-grid`` copy changes no drawing.
+     - high
+     - The cross-check is a target of its own that no drawing waits for. Cut
+       arrays take their spacing from the ``drc`` line alone (the drawing
+       library reads ``mcon.2``, never the ``squares-grid`` value). The reader,
+       the generators and the LEF writer remove their earlier outputs and
+       rename new files into place only on success.
+     - ``[[fault]] mcon_spacing`` in ``signoff/slices.toml`` rebuilds
+       ``buf__source`` alone and must fail ``drc`` on its rail mcon row.
+       ``tests/test_rules_reader.py`` and ``tests/test_draw.py`` check that a
+       failed run leaves no file. The cross-check is not built yet
+       (``chmig:check:crosscheck``).
+   * - R2
+     - A retarget that ignores the boundary keeps 0.36 um nfets and 0.05 um
+       contact-to-gate spacing. A marker derived from the devices is written
+       again, and DRC accepts both values under it.
+     - high
+     - The 81/4 marker is drawn over the whole slice exactly when the table is
+       ``min_sc``, whatever devices are found.
+     - ``Slice.finish`` draws the marker from the table name, and
+       ``tests/test_draw.py`` checks it. The retarget and its fault are not
+       built yet (``chmig:fault:standardc_boundary``).
+   * - R3
+     - With the n-well derived after compaction, facing n and p drains drawn
+       0.52 um apart are pulled to 0.27 um, and the well ends 0.09 um from
+       ndiff (diff/tap.9 needs 0.34 um).
+     - high
+     - The n-well is a drawn layer that the compactor moves with diff/tap.8 to
+       .11, nwell.1 and nwell.2a.
+     - The generator draws the n-well as a template band and ``Row`` refuses a
+       pitch where diff/tap.9 or nwell.1 fails (``tests/test_draw.py``). The
+       compactor is not built yet (``chmig:tool:compactor``).
+   * - R4
+     - A source drawn with no slack along the bit direction cannot be
+       retargeted to ``relaxed`` at the same pitch, nor to ``tight`` one
+       track smaller.
+     - high
+     - ``chmig min-pitch`` gives each slice's least pitch per table, and the
+       template pitches follow from it. Tests retarget into the exact least
+       pitch and 5 nm less.
+     - The source pitch (4.14 um) is an estimate stated in
+       ``templates/source.toml``. ``chmig min-pitch`` is not built yet
+       (``chmig:tool:min_pitch``).
+   * - R5
+     - Names with several values (poly.8, licon.11, diff/tap.2) break a
+       name-only cross-check, and a cut given a margin trips the deck's
+       maximum cut width.
+     - medium
+     - Rules are keyed by name and layer types. SRAM and core entries are not
+       compared. Every cut size has zero margin.
+     - ``tests/test_rules_reader.py`` reads licon.11 in both orders of lines
+       and resolves each value by its layer types. The cross-check and the
+       margins are not built yet (``chmig:check:crosscheck``,
+       ``chmig:table:relaxed``).
+   * - R6
+     - A PFAL output left high floats near the pMOS threshold through wait,
+       and with a fast PC ramp the latch settles the wrong way (PFAL AND2 at
+       ss failed for ramps up to 1 ns on a schematic-level run).
+     - high
+     - The safe PC ramp of each PFAL slice is measured at ss with the
+       flip-after-residual pattern, stated as an operating limit and used for
+       ``step_ns`` and the first slew index point.
+     - Not built yet (``chmig:figure:safe_ramp``, models issue).
+   * - R7
+     - A single-mcon met1 pad compacted to its enclosures has 0.0667 um2,
+       below met1.6 (0.083 um2), and the reader kept no area lines.
+     - high
+     - The reader takes ``area`` lines (met1.6, li.6, met2.6), the drawing
+       library refuses any met1 or li island below its area rule, and the
+       compactor will bound each island's extent.
+     - ``tests/test_draw.py`` writes a 0.0830 um2 met1 pad and refuses a
+       0.0825 um2 one (the same for li.6). The compactor bound is not built
+       yet (``chmig:tool:compactor``).
+   * - R8
+     - About 4,900 characterisation runs at 6.4 to 8.1 s each (most of it
+       loading the combined model library) take about 3 hours on 2 cores.
+     - high
+     - Benches include only the FET files of the combined library, loop their
+       points in one ngspice process per cell and corner, and keep grids to
+       what the arcs check and the datasheet need.
+     - Not built yet (models issue, ``slices:logic``).
+   * - R9
+     - Bellman-Ford takes 1.1 s to find a positive cycle on 362 variables, so
+       about 30 failed contact doublings a slice cost 22 minutes a library.
+     - high
+     - A widening is tested against the last solution's potentials by one
+       Dijkstra search, and spacing edges go only to the nearest visible
+       neighbour.
+     - Not built yet (``chmig:tool:contacts``).
+   * - R10
+     - Sign-off of 30 slices and 20 to 30 stacks with faults that rebuild the
+       whole library outgrows the 60-minute CI.
+     - high
+     - Each fault names one cell and a make target that rebuilds that cell's
+       chain alone (``make fault-cell CELL=...``). Stacks are tiled only for
+       ``relaxed`` and ``tight``. CI prints each stage's time.
+     - The mcon fault rebuilds one cell. ``.ci/run`` and ``make check``
+       print stage times.
+
+Second review
+-------------
+
+These cases were found by reading the plan after the first review. Each held
+for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A relaxed drawing that keeps a kit minimum where the relaxed table
+       asks for more (met1 at 0.14 um against 0.16 um) passes every planned
+       check, because the kit's DRC knows only the minimum.
+     - high
+     - An own check measures every written relaxed GDS and its stack against
+       the relaxed table, with a planted compactor patch that uses ``min``
+       for one spacing.
+     - Not built yet (``chmig:check:relaxed_rules``).
+   * - S2
+     - The safe PC ramp measured at one light load and ss alone can be too
+       fast for a user's load or a skewed corner, and sign-off takes its
+       edges from the same limit.
+     - high
+     - The limit is measured at the largest load of the Liberty index, at ss,
+       sf and fs, hot and cold, and the worst ramp is stated with that load
+       and used for ``step_ns`` and the slew index.
+     - Not built yet (``chmig:figure:safe_ramp``).
+   * - S3
+     - Shapes near the boundary that are legal against a copy of the slice
+       (li 0.03 um from one edge and 0.14 um from the other) short or fail
+       spacing against another slice.
+     - high
+     - Every shape outside the template's shared parts (rails, taps, n-well,
+       implant bands, PC track) keeps half its spacing rule from the slice
+       boundary, in ``chmig min-pitch`` too. One mixed stack with
+       ``pc_strap`` is signed off per template.
+     - The generator keeps the half spacing (``Slice.edge_offsets``,
+       ``Slice.content_right``), checked on both slices by
+       ``tests/test_draw.py``. The mixed stack is not built yet
+       (``chmig:stack:mixed``).
+   * - S4
+     - The retargeted layout source and the GDS come from two writers, so a
+       fault in the source writer is never seen by a check that reads GDS.
+     - medium
+     - The retargeter writes only the layout source, and the GDS that
+       sign-off reads is made by running it.
+     - Not built yet (``chmig:view:layout_source``).
+   * - S5
+     - Setup measured at the middle PC slew alone understates it for slow
+       ramps (about 2.5 ns at 10 ns, about 25 ns at 100 ns), and ss is not
+       measured.
+     - high
+     - Setup and hold are measured at the first, middle and last PC slew at
+       every corner that has a Liberty file, and written as tables over PC
+       slew.
+     - Not built yet (``chmig:figure:setup_hold``).
