@@ -203,9 +203,7 @@ def test_pad_below_area_limit_is_refused(tables, template, tmp_path, layer, case
 
 @pytest.mark.parametrize("layer", [
     "MET1",
-    pytest.param("LI", marks=pytest.mark.xfail(
-        strict=True, reason="the area message rounds to 0.0001 um2, so a li island 50 nm2 short of li.6 "
-                            "reads 'area 0.0561 um2, below 0.0561 um2'")),
+    "LI",
 ])
 def test_area_message_tells_island_from_limit(tables, template, tmp_path, layer):
     table = tables["min_sc"]
@@ -265,12 +263,8 @@ def test_empty_box_is_refused(tables, template, corners):
     (CASES / "absent.toml", "min_sc", "absent.toml"),
     (SOURCE, "min", "min_sc"),
     (CASES / "off_grid_pitch.toml", "min_sc", "3.682"),
-    pytest.param(CASES / "no_rail_width.toml", "min_sc", "width_um", marks=pytest.mark.xfail(
-        strict=True, reason="load_template checks only the top-level keys, so a missing [rails] width_um "
-                            "escapes generator.run as a KeyError")),
-    pytest.param(CASES / "garbled.toml", "min_sc", "garbled.toml", marks=pytest.mark.xfail(
-        strict=True, reason="load_template does not catch tomllib.TOMLDecodeError, so a garbled template "
-                            "escapes generator.run without naming the file")),
+    (CASES / "no_rail_width.toml", "min_sc", "width_um"),
+    (CASES / "garbled.toml", "min_sc", "garbled.toml"),
 ], ids=["missing_key", "absent", "rule_set", "off_grid_pitch", "missing_nested_key", "garbled"])
 def test_bad_template_fails_the_run(rules_dir, tmp_path, capsys, template_path, table_name, expected):
     assert template_path.name != "absent.toml" or not template_path.exists()
@@ -290,9 +284,7 @@ def test_missing_rule_table(tmp_path):
     "truncated",
     "not_json",
     "no_rules",
-    pytest.param("gds", marks=pytest.mark.xfail(
-        strict=True, reason="RuleTable.load reads the file as UTF-8 text, so a GDS given as --rules raises "
-                            "UnicodeDecodeError instead of RuleError")),
+    "gds",
 ])
 def test_garbled_rule_table(rules_dir, tables, template, tmp_path, garble):
     text = (rules_dir / "min_sc.json").read_text()
@@ -358,8 +350,6 @@ def test_slice_refused_one_step_below_its_pitch(tables, template, name):
         slice_script(name).draw(tables["min_sc"], with_pitch(template, least - GRID))
 
 
-@pytest.mark.xfail(strict=True, reason="Row reports 'no routing track fits' and Slice.track reports 'track N does "
-                                       "not fit' without naming licon.14 or licon.9 + psdm.5a, which bound the channel")
 @pytest.mark.parametrize("name, tracks", [("row", 1), ("buf", 3)])
 def test_pitch_refusal_names_the_rule(tables, template, name, tracks):
     table = tables["min_sc"]
@@ -522,8 +512,6 @@ def test_port_labels_on_metal(written):
     assert {name: layers for name, layers in found.items() if len(layers) != 1} == {}
 
 
-@pytest.mark.xfail(strict=True, reason="Drawing.write keeps klayout's default GDS timestamps, so two writes in "
-                                       "different seconds differ in the BGNLIB and BGNSTR records")
 def test_writing_twice_gives_identical_bytes(tables, template, tmp_path):
     table = tables["min_sc"]
     for name in SLICES:
@@ -554,8 +542,6 @@ def test_failed_area_check_removes_earlier_outputs(tables, template, tmp_path):
     assert sorted(tmp_path.iterdir()) == []
 
 
-@pytest.mark.xfail(strict=True, reason="generator.run stops before Drawing.write when the template or table is "
-                                       "refused, so the earlier GDS and port file at -o stay in place")
 def test_failed_run_removes_earlier_outputs(rules_dir, tmp_path):
     output = tmp_path / "buf.gds"
     assert run_slice("buf", SOURCE, rules_dir / "min_sc.json", output) == 0
@@ -565,8 +551,6 @@ def test_failed_run_removes_earlier_outputs(rules_dir, tmp_path):
     assert sorted(tmp_path.iterdir()) == []
 
 
-@pytest.mark.xfail(strict=True, reason="Drawing.write renames neither file when the port file cannot be written, "
-                                       "and leaves its temporary .part.gds behind")
 def test_interrupted_write_leaves_no_gds(tables, template, tmp_path):
     (tmp_path / "buf.json.part").mkdir()
     with pytest.raises(OSError):

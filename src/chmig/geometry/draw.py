@@ -17,15 +17,29 @@ def snap_up(value):
     return -(-value // GRID) * GRID
 
 
+TEMPLATE_KEYS = {
+    "name": None, "pitch_um": None, "bit_direction": None, "rule_set": None,
+    "power_clock": ("layer", "offset_um", "width_um"),
+    "rails": ("layer", "width_um"),
+    "slice": ("width_grid_um",),
+}
+
+
 def load_template(path):
     path = Path(path)
     if not path.is_file():
         raise DrawError(f"{path}: no template")
-    with path.open("rb") as handle:
-        data = tomllib.load(handle)
-    for key in ("name", "pitch_um", "bit_direction", "rule_set", "power_clock", "rails", "slice"):
+    try:
+        with path.open("rb") as handle:
+            data = tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DrawError(f"{path}: not a template: {error}") from None
+    for key, inner in TEMPLATE_KEYS.items():
         if key not in data:
             raise DrawError(f"{path}: template has no '{key}'")
+        for name in inner or ():
+            if not isinstance(data[key], dict) or name not in data[key]:
+                raise DrawError(f"{path}: template has no '{key}.{name}'")
     return data
 
 
@@ -162,7 +176,7 @@ class Drawing:
                 box = polygon.bbox()
                 raise DrawError(
                     f"{self.name}: {cif_name} island at ({box.left}, {box.bottom}) has area "
-                    f"{polygon.area() / 1e6:.4f} um2, below {minimum / 1e6:.4f} um2"
+                    f"{polygon.area() / 1e6:.6f} um2, below {minimum / 1e6:.6f} um2"
                 )
 
     def port(self, name, direction, use="SIGNAL"):
@@ -171,16 +185,16 @@ class Drawing:
     def write(self, gds_path):
         gds_path = Path(gds_path)
         sidecar = gds_path.with_suffix(".json")
-        for stale in (gds_path, sidecar):
-            if stale.exists():
-                stale.unlink()
+        remove_outputs(gds_path)
         gds_path.parent.mkdir(parents=True, exist_ok=True)
 
         self.check_area("MET1", self.rules.m1_area)
         self.check_area("LI", self.rules.li_area)
 
+        # no timestamps, so the same drawing gives the same bytes
+        options = kdb.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
         temporary = gds_path.with_name(gds_path.stem + ".part.gds")
-        self.layout.write(str(temporary))
         ports = {
             "cell": self.name,
             "template": self.template["name"],
@@ -189,9 +203,25 @@ class Drawing:
             "ports": [{"name": p.name, "direction": p.direction, "use": p.use} for p in self.ports],
         }
         temporary_sidecar = sidecar.with_name(sidecar.name + ".part")
-        temporary_sidecar.write_text(json.dumps(ports, indent=2) + "\n")
-        os.replace(temporary_sidecar, sidecar)
-        os.replace(temporary, gds_path)
+        try:
+            self.layout.write(str(temporary), options)
+            temporary_sidecar.write_text(json.dumps(ports, indent=2) + "\n")
+            os.replace(temporary_sidecar, sidecar)
+            os.replace(temporary, gds_path)
+        except BaseException:
+            for leftover in (temporary, gds_path, sidecar):
+                if leftover.is_file():
+                    leftover.unlink()
+            if temporary_sidecar.is_file():
+                temporary_sidecar.unlink()
+            raise
+
+
+def remove_outputs(gds_path):
+    gds_path = Path(gds_path)
+    for stale in (gds_path, gds_path.with_suffix(".json")):
+        if stale.is_file():
+            stale.unlink()
 
 
 class Row:
@@ -233,13 +263,16 @@ class Row:
         if height - self.well_bottom < r.well_width:
             problems.append(f"n-well {height - self.well_bottom} nm wide (nwell.1 {r.well_width})")
         if not self.tracks:
-            problems.append("no routing track fits between the nMOS and pMOS rows")
+            problems.append(f"no routing track fits between the nMOS and pMOS rows (licon.14 {r.pc_diff} nm, "
+                            f"li.3 {r.li_space} nm, licon.9 + psdm.5a {r.pc_pdiff} nm)")
         if problems:
             raise DrawError(f"pitch {height / 1000:.3f} um: " + "; ".join(problems))
 
     def track(self, index):
         if index >= len(self.tracks):
-            raise DrawError(f"track {index} does not fit, the pitch has {len(self.tracks)}")
+            raise DrawError(f"pitch {self.height / 1000:.3f} um: routing track {index} does not fit, the pitch holds "
+                            f"{len(self.tracks)} between licon.14 above the nMOS row and licon.9 + psdm.5a below "
+                            "the pMOS row")
         return self.tracks[index]
 
     def centre(self, span):

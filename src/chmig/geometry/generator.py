@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from chmig.geometry.draw import DrawError, load_template
+from chmig.geometry.draw import DrawError, load_template, remove_outputs
 from chmig.rules.table import RuleError, RuleTable
 
 
@@ -11,6 +11,7 @@ def run(draw, argv=None):
     parser.add_argument("--rules", required=True)
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
+    remove_outputs(args.output)
     try:
         template = load_template(args.template)
         table = RuleTable.load(args.rules)

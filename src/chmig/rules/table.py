@@ -37,7 +37,7 @@ class RuleTable:
             raise RuleError(f"{path}: no rule table (run `chmig rules` first)")
         try:
             data = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
             raise RuleError(f"{path}: not a rule table: {error}") from None
         for key in ("table", "rules", "fets", "layers", "grow", "contacts"):
             if key not in data:

@@ -113,7 +113,9 @@ def tile(template, stack, gds_dir, layer_map, output):
 
     output.parent.mkdir(parents=True, exist_ok=True)
     temporary = output.with_name(output.stem + ".part.gds")
-    layout.write(str(temporary))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(temporary), options)
     temporary_sidecar = sidecar.with_name(sidecar.name + ".part")
     temporary_sidecar.write_text(json.dumps({
         "cell": name,
