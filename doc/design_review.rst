@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-requirements and the plan. Each finding below gives the failing case, its
-severity, the fix taken into the design and the test or run that covers it.
+The findings below were raised against the plan before any design work, by
+reviewers given only the requirements and the plan. Each gives the failing
+case, its severity, the fix taken into the design and the test or run that
+covers it.
 Where the part is not built yet, the row names the work that will build it and
 the pending row that holds it open. Runs named here are ``signoff run
 signoff/slices.toml`` and ``make test`` on the commit that adds the row.

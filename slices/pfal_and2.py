@@ -65,10 +65,7 @@ def draw(table, template):
     cell.power_clock_tap(x_contact[3], y_n)
     cell.power_clock_tap(x_contact[5], y_n)
 
-    for name, direction, use in (("A", "INPUT", "SIGNAL"), ("A_N", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"),
-                                 ("B_N", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"), ("Y_N", "OUTPUT", "SIGNAL"),
-                                 ("PC", "INPUT", "CLOCK"), ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")):
-        cell.port(name, direction, use)
+    cell.slice_ports(["A", "A_N", "B", "B_N"], ["Y", "Y_N"])
 
     cell.finish()
     return cell

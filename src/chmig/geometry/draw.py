@@ -182,6 +182,16 @@ class Drawing:
     def port(self, name, direction, use="SIGNAL"):
         self.ports.append(Port(name, direction, use))
 
+    def slice_ports(self, inputs, outputs):
+        """Signal ports in order, then the power clock and the two supplies every slice has."""
+        for name in inputs:
+            self.port(name, "INPUT")
+        for name in outputs:
+            self.port(name, "OUTPUT")
+        self.port("PC", "INPUT", "CLOCK")
+        self.port("VDD", "INOUT", "POWER")
+        self.port("VSS", "INOUT", "GROUND")
+
     def write(self, gds_path):
         gds_path = Path(gds_path)
         sidecar = gds_path.with_suffix(".json")
