@@ -29,7 +29,8 @@ chmig retargets pitch-matched adiabatic datapath slices on SKY130 (2N-2N2P, PFAL
 | `make schematics` | `build/schematic/SLICE__TEMPLATE.spice`, netlisted by xschem from `schematics/SLICE.sch` and sized by `schematics/size.py` |
 | `make lef` | `build/lef/SLICE__TEMPLATE.lef` |
 | `make test` | pytest over `tests/` |
-| `make signoff` | `signoff run signoff/slices.toml`, then the pending list |
+| `make stacks` | `build/gds/STACK__TEMPLATE.gds`, its netlist and LEF, from the template's `[stacks]` table |
+| `make signoff` | `signoff run` on `signoff/slices.toml` and `signoff/stacks.toml`, then the pending list |
 
 Cell names carry the template (`pfal_and2__source`). The committed LEF views in `lef/` are compared with the rebuilt ones by `signoff`.
 
@@ -41,3 +42,7 @@ Cell names carry the template (`pfal_and2__source`). The committed LEF views in 
 | `pfal_and2` | PFAL AND2/NAND2, Y = A & B | A A_N B B_N Y Y_N PC VDD VSS | source |
 
 Everything else that the requirements name is listed in `signoff/pending` with its reason.
+
+## Documents
+
+`doc/slices.rst` describes the row structure, pins and stacks of a slice, and `doc/design_review.rst` holds the design review table with the test or run that covers each finding.
