@@ -127,7 +127,8 @@ Second review
 -------------
 
 These cases were found by reading the plan after the first review. Each held
-for the plan as written.
+for the plan as written. S3 was also shown on the first drawings, and the
+others wait for parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +166,17 @@ for the plan as written.
        implant bands, PC track) keeps half its spacing rule from the slice
        boundary, in ``chmig min-pitch`` too. One mixed stack with
        ``pc_strap`` is signed off per template.
-     - The generator keeps the half spacing (``Slice.edge_offsets``,
+     - The case held for the first drawings. With buf and pfal_and2 abutted
+       side by side and flipped, and stacked with odd bits mirrored, the
+       kit's KLayout deck and Magic found the p-taps of two bits that share a
+       VSS rail 0.25 um apart (diff/tap.3 needs 0.27 um). The p-tap row now
+       keeps half the tap spacing from the edge. The generator keeps the half
+       spacing for every shape (``Slice.edge_offsets``,
        ``Slice.content_right``), checked on both slices by
-       ``tests/test_draw.py``. The mixed stack is not built yet
-       (``chmig:stack:mixed``).
+       ``tests/test_draw.py``, and the mixed stack ``mixed__source`` (pfal_and2,
+       buf, pfal_and2, buf) passes drc, lvs and lef in
+       ``signoff/stacks.toml``. pc_strap is not drawn yet, so the stack lacks
+       it (``chmig:stack:mixed``), and ``chmig min-pitch`` is not built.
    * - S4
      - The retargeted layout source and the GDS come from two writers, so a
        fault in the source writer is never seen by a check that reads GDS.
