@@ -29,9 +29,13 @@ all: rules layouts schematics lef stacks
 
 venv: $(VENV)/.stamp
 
+# the packages are those pyproject.toml names; chmig itself runs from src
+DEPENDENCIES = $(shell $(BASE_PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+  print(" ".join(repr(d) for d in p["dependencies"] + p["optional-dependencies"]["test"]))')
+
 $(VENV)/.stamp: pyproject.toml
 	$(BASE_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check klayout networkx pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(DEPENDENCIES)
 	touch $@
 
 rules: $(TABLES)

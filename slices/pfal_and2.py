@@ -11,7 +11,7 @@ def draw(table, template):
     edge = cell.edge_offsets()
 
     # one nmos row: latch on the left, the A.B tree and the A_N|B_N pair on the right
-    x0 = max(edge["diff"], edge["poly_contact"])
+    x0 = max(edge["diff"], edge["pdiff"], edge["poly_contact"])
     n = cell.strip("n", x0, [
         ("c", "Y_N"), ("g", "Y"), ("c", "VSS"), ("g", "Y_N"), ("c", "Y"),
         ("g", "B"), ("s",), ("g", "A"), ("c", "PC"),

@@ -556,3 +556,29 @@ def test_interrupted_write_leaves_no_gds(tables, template, tmp_path):
     with pytest.raises(OSError):
         slice_script("buf").draw(tables["min_sc"], template).write(tmp_path / "buf.gds")
     assert list(tmp_path.glob("*.gds")) == []
+
+
+# diffusion against the slice edge
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_diffusion_row_too_near_the_edge_is_refused(tables, template, kind):
+    table = tables["min_sc"]
+    cell = Slice(table, template, "edge_row")
+    edge = cell.edge_offsets()
+    least = edge["diff"] if kind == "n" else edge["pdiff"]
+    items = [("c", "X"), ("g", "G"), ("c", "Z")]
+
+    cell.strip(kind, least, items)
+    with pytest.raises(DrawError, match="from the slice edge"):
+        Slice(table, template, "edge_row").strip(kind, least - GRID, items)
+
+
+def test_pdiff_keeps_the_well_enclosure_on_the_right(tables, template):
+    table = tables["min_sc"]
+    rules = Rules(table)
+    widths = {}
+    for kind in ("n", "p"):
+        cell = Slice(table, template, "edge_right")
+        row = cell.strip(kind, cell.edge_offsets()["pdiff"], [("c", "X"), ("g", "G"), ("c", "Z")])
+        widths[kind] = cell.content_right() - row["extent"][1]
+    assert widths["p"] >= rules.pdiff_well > widths["n"]

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from chmig.rules.table import RuleError
+
 GRID = 5
 
 
@@ -119,8 +121,10 @@ class Rules:
 
         self.implant_grow = table.grow["nsdm"]
         self.npc_grow = table.grow["npc"]
-        self.implant_space = table.data.get("bridge", {}).get("nsdm", 0)
-        self.npc_space = table.data.get("bridge", {}).get("npc", 0)
+        bridge = table.data.get("bridge", {})
+        if "npc" not in bridge:
+            raise RuleError(f"{table.name}: rule table has no NPC bridge value (its width and spacing)")
+        self.npc_space = bridge["npc"]
 
 
 @dataclass
@@ -351,6 +355,9 @@ class Slice(Drawing):
         end = max(r.licon // 2 + r.diff_licon, r.sd_length - (contact_to_gate - r.gate_length // 2))
         left = contacts[0][0] - end
         right = contacts[-1][0] + end
+        if left < self.diff_margin(span):
+            raise DrawError(f"{self.name}: {kind} diffusion starts {left} nm from the slice edge, "
+                            f"below {self.diff_margin(span)} nm")
         self.box("DIFF", left, span[0], right, span[1])
 
         for x_contact, _ in contacts:
@@ -407,14 +414,6 @@ class Slice(Drawing):
         for y in {y_low, y_high, *via_points}:
             self.mcon(x, y)
 
-    def pin_pad(self, x, y, net):
-        """Square met1 pad over an mcon, sized to the met1 area rule."""
-        half = self.pin_half()
-        self.mcon(x, y)
-        self.box("MET1", x - half, y - half, x + half, y + half)
-        self.pin_label("MET1", net, (x - half, y - half, x + half, y + half))
-        return half
-
     def pin_label(self, metal, net, box):
         self.box(metal + "PIN", *box)
         self.label(metal + "TXT", net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
@@ -431,7 +430,7 @@ class Slice(Drawing):
         self.box("MET1", x - area_x, y - half_y, x + area_x, y + half_y)
         self.centred("VIA1", x, y, r.via1, r.via1)
         stub_half = r.via1 // 2 + r.m2_via1
-        if abs(x - self.pc_track_x) > 0:
+        if x != self.pc_track_x:
             x0 = min(x - r.via1 // 2 - r.m2_via1_end, self.pc_track_x)
             x1 = max(x + r.via1 // 2 + r.m2_via1_end, self.pc_track_x)
             self.box(self.pc_layer, x0, y - stub_half, x1, y + stub_half)
@@ -447,28 +446,27 @@ class Slice(Drawing):
         return {
             "diff": self.margin["DIFF"] + diff_end,
             "pdiff": max(self.margin["DIFF"], r.pdiff_well) + diff_end,
-            "pin": self.margin["MET1"] + self.pin_half(),
             "poly_contact": max(self.margin["NPC"] + r.licon // 2 + r.npc_grow,
                                 self.margin["POLY"] + r.licon // 2 + r.poly_licon,
                                 self.margin["LI"] + r.licon // 2 + r.li_licon_end),
         }
 
-    def pin_half(self):
-        r = self.rules
-        side = r.mcon + 2 * r.m1_mcon_end
-        while side * side < r.m1_area:
-            side += 2 * GRID
-        return side // 2
+    def diff_margin(self, span):
+        # pdiff sits in the n-well band, which ends at the slice edge, so diff/tap.8 applies there
+        if span[0] >= self.row.well_bottom:
+            return max(self.margin["DIFF"], self.rules.pdiff_well)
+        return self.margin["DIFF"]
 
     def content_right(self):
         right = 0
         for name, margin in self.margin.items():
-            layer_name = name
-            if layer_name == "NPC":
+            if name == "NPC":
                 boxes = [kdb.Box(*box) for box in self.npc_boxes]
             else:
-                boxes = [shape.bbox() for shape in self.cell.shapes(self.layer(layer_name)).each()]
+                boxes = [shape.bbox() for shape in self.cell.shapes(self.layer(name)).each()]
             for box in boxes:
+                if name == "DIFF":
+                    margin = self.diff_margin((box.bottom, box.top))
                 right = max(right, box.right + margin)
         return right
 
