@@ -9,9 +9,12 @@ def draw(table, template):
     cell = Slice(table, template, f"buf__{template['name']}")
     r = cell.rules
     edge = cell.edge_offsets()
+    pitch = r.licon + 2 * r.licon_gate + r.gate_length
+
+    # the latch source on PC sits under the power-clock track, two contacts in
+    x0 = cell.align_to_power_clock(2 * pitch, max(edge["diff"], edge["poly_contact"]))
 
     # nmos row: A_N and A pull the outputs low, the latch pair holds them
-    x0 = max(edge["diff"], edge["poly_contact"])
     n = cell.strip("n", x0, [
         ("c", "VSS"), ("g", "A_N"), ("c", "Y"), ("g", "Y_N"), ("c", "VSS"),
         ("g", "Y"), ("c", "Y_N"), ("g", "A"), ("c", "VSS"),
@@ -32,16 +35,14 @@ def draw(table, template):
 
     # outputs on met1 columns
     y_n, y_p = n["y"], p["y"]
-    cell.met1_column(x_contact[1], y_n, y_p, [cell.track_y(2)])
-    cell.met1_column(x_contact[3], y_n, y_p, [cell.track_y(0)])
-    half = r.mcon // 2 + r.m1_mcon
-    for x, net in ((x_contact[1], "Y"), (x_contact[3], "Y_N")):
-        cell.pin_label("MET1", net, (x - half, cell.track_y(1) - half, x + half, cell.track_y(1) + half))
+    cell.met1_column(x_contact[1], y_n, y_p, [y_n, cell.track_y(2), y_p])
+    cell.met1_column(x_contact[3], y_n, y_p, [y_n, cell.track_y(0), y_p])
+    cell.output_pin("Y", x_contact[1], cell.track_y(1), track=1)
+    cell.output_pin("Y_N", x_contact[3], cell.track_y(1), track=3)
 
     # inputs on li, moved by a poly jog onto the free end columns
-    for index_gate, index_contact, net in ((0, 0, "A_N"), (3, 4, "A")):
-        contact = cell.poly_contact(x_gate[index_gate], 0, x_contact=x_contact[index_contact])
-        cell.pin_label("LI", net, contact["li"])
+    cell.input_pin("A_N", cell.poly_contact(x_gate[0], 0, x_contact=x_contact[0]), track=0)
+    cell.input_pin("A", cell.poly_contact(x_gate[3], 0, x_contact=x_contact[4]), track=4)
 
     # sources to the VSS rail
     for x in x_contact[0::2]:

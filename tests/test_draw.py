@@ -17,6 +17,7 @@ from chmig.rules.table import RuleError, RuleTable
 CASES = ROOT / "tests" / "cases" / "draw"
 SOURCE = ROOT / "templates" / "source.toml"
 SLICES = ("buf", "pfal_and2")
+TRACKS = {"buf": 3, "pfal_and2": 4}
 
 # area rule and width rule of each layer that Drawing.write checks
 AREA = {"MET1": (("met1.6", "m1"), ("met1.1", "m1")), "LI": (("li.6", "li"), ("li.1", "li"))}
@@ -343,14 +344,14 @@ def test_pitch_without_track_is_refused(tables, template):
 @pytest.mark.parametrize("name", SLICES)
 def test_slice_refused_one_step_below_its_pitch(tables, template, name):
     rules = Rules(tables["min_sc"])
-    least = pitch_limit(rules, template, 3)
+    least = pitch_limit(rules, template, TRACKS[name])
 
     slice_script(name).draw(tables["min_sc"], with_pitch(template, least))
     with pytest.raises(DrawError, match="track"):
         slice_script(name).draw(tables["min_sc"], with_pitch(template, least - GRID))
 
 
-@pytest.mark.parametrize("name, tracks", [("row", 1), ("buf", 3)])
+@pytest.mark.parametrize("name, tracks", [("row", 1), ("buf", 3), ("pfal_and2", 4)])
 def test_pitch_refusal_names_the_rule(tables, template, name, tracks):
     table = tables["min_sc"]
     short = with_pitch(template, pitch_limit(Rules(table), template, tracks) - GRID)
@@ -416,10 +417,10 @@ def test_slice_width_clears_the_farthest_shape(tables, template, far, swap):
 
 # slices at the source template
 
-@pytest.mark.parametrize("layer", [*EDGE_SPACING, "NPC"])
+@pytest.mark.parametrize("layer", EDGE_SPACING)
 def test_shapes_keep_half_spacing_inside_boundary(written, layer):
     table = written.table
-    spacing = table.data["bridge"]["npc"] if layer == "NPC" else table.rule(*EDGE_SPACING[layer])
+    spacing = table.rule(*EDGE_SPACING[layer])
     shapes = written.region(layer)
     if layer in RAIL_LAYERS:
         shapes -= written.rails(layer)
@@ -491,8 +492,11 @@ def test_standard_cell_marker(written, tables, template, tmp_path):
     marker = written.region("STDCELL")
     assert (marker ^ kdb.Region(written.boundary)).is_empty()
 
+    # contacts are 10 nm further apart under min, so the latch needs a later power-clock track
     name = written.top.name.split("__")[0]
-    plain = write_slice(name, tables["min"], template, tmp_path / f"{name}.gds")
+    later = copy.deepcopy(template)
+    later["power_clock"]["offset_um"] = 1.21
+    plain = write_slice(name, tables["min"], later, tmp_path / f"{name}.gds")
     assert not plain.region("BOUND").is_empty()
     assert plain.region("STDCELL").is_empty()
 

@@ -88,6 +88,54 @@ def draw_slice():
     return drawing
 
 
+# an inverter between rails, with A on the gate, Y on both drains and PC on the pull-up source
+N_DIFF = (1000, 800, 2000, 1220)
+P_DIFF = (1000, 2500, 2000, 2920)
+GATE_POLY = (1400, 600, 1550, 3100)
+
+
+def draw_inverter():
+    drawing = Slice()
+    drawing.box("BOUND", BOUNDARY)
+    drawing.box("MET1", VSS_RAIL)
+    drawing.label("MET1PIN", "VSS", 100, 240)
+    drawing.box("MET1", VDD_RAIL)
+    drawing.label("MET1TXT", "VDD", 100, 3440)
+    drawing.box("MET2", PC_TRACK)
+    drawing.label("MET2PIN", "PC", 2500, 2450)
+
+    drawing.box("DIFF", N_DIFF)
+    drawing.box("DIFF", P_DIFF)
+    drawing.box("POLY", GATE_POLY)
+
+    # gate to A through licon, li and mcon
+    drawing.box("POLY", (1300, 1500, 1600, 1850))
+    drawing.box("CONT", (1365, 1590, 1535, 1760))
+    drawing.box("LI", (1300, 1550, 1600, 1800))
+    drawing.box("MCON", (1365, 1590, 1535, 1760))
+    drawing.box("MET1", (1300, 1550, 1600, 1800))
+    drawing.label("MET1PIN", "A", 1450, 1675)
+
+    # left of the gate: VSS below, PC above
+    drawing.box("CONT", (1100, 900, 1270, 1070))
+    drawing.box("LI", (1050, 300, 1320, 1100))
+    drawing.box("MCON", (1100, 310, 1270, 470))
+    drawing.box("CONT", (1100, 2620, 1270, 2790))
+    drawing.box("LI", (1050, 2350, 1320, 2850))
+    drawing.box("MCON", (1100, 2380, 1270, 2550))
+    drawing.box("MET1", (1050, 2350, 1320, 2600))
+    drawing.box("VIA1", (1110, 2400, 1260, 2550))
+
+    # right of the gate: Y on both drains, and on a tap that must not count
+    drawing.box("LI", (1650, 900, 1920, 2700))
+    drawing.box("CONT", (1700, 950, 1870, 1120))
+    drawing.box("CONT", (1700, 2620, 1870, 2790))
+    drawing.box("TAP", (1680, 1880, 1890, 2120))
+    drawing.box("CONT", (1700, 1915, 1870, 2085))
+    drawing.label("LITXT", "Y", 1785, 1800)
+    return drawing
+
+
 def run(tmp_path, drawing):
     gds, ports = drawing.write(tmp_path)
     output = tmp_path / "lef" / f"{CELL}.lef"
@@ -125,6 +173,8 @@ def parse(text):
             macro["order"].append(words[1])
         elif words[0] in ("DIRECTION", "USE") and section is not None:
             section[words[0].lower()] = " ".join(words[1:-1])
+        elif words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and section is not None:
+            section[words[0]] = words[1]
         elif words[0] == "OBS":
             section = {"layers": macro["obs"]}
         elif words[0] == "LAYER":
@@ -265,13 +315,55 @@ def test_labels_joined_through_a_via(tmp_path):
     assert same_area([nanometres(rect) for rect in pin["layers"]["met2"]], [(550, 1650, 1450, 1800)])
 
 
-def test_boundary_from_port_file_without_bound_layer(tmp_path):
-    drawing = draw_slice()
-    drawing.layout.clear_layer(drawing.layer("BOUND"))
-    drawing.boundary = [0, 0, 5500, 3680]
-    code, output = run(tmp_path, drawing)
+# antenna areas
+
+@pytest.fixture
+def inverter(tmp_path):
+    code, output = run(tmp_path, draw_inverter())
     assert code == 0
-    assert parse(output.read_text())["size"] == ("5.500", "3.680")
+    return parse(output.read_text()), output
+
+
+def test_gate_area_of_an_input(inverter):
+    macro, _ = inverter
+    # two gates of 0.42 x 0.15 um, one on each diffusion: 2 x 0.063 = 0.126 um2
+    assert macro["pins"]["A"]["ANTENNAGATEAREA"] == "0.126000"
+    assert "ANTENNADIFFAREA" not in macro["pins"]["A"]
+
+
+def test_diffusion_area_counts_only_its_own_side(inverter):
+    macro, _ = inverter
+    # right of the gate on each diffusion, 0.45 x 0.42 um twice: 2 x 0.189 = 0.378 um2,
+    # without the 0.40 x 0.42 um sides on VSS and PC and without the tap
+    assert macro["pins"]["Y"]["ANTENNADIFFAREA"] == "0.378000"
+    assert "ANTENNAGATEAREA" not in macro["pins"]["Y"]
+
+
+def test_clock_pin_has_its_diffusion_area(inverter):
+    macro, _ = inverter
+    # the pull-up source left of the gate, 0.40 x 0.42 um = 0.168 um2
+    assert macro["pins"]["PC"]["ANTENNADIFFAREA"] == "0.168000"
+    assert "ANTENNAGATEAREA" not in macro["pins"]["PC"]
+
+
+def test_supply_pins_have_no_antenna_area(inverter):
+    macro, _ = inverter
+    for name in ("VDD", "VSS"):
+        assert not {"ANTENNAGATEAREA", "ANTENNADIFFAREA"} & set(macro["pins"][name]), name
+
+
+def test_antenna_lines_sit_between_use_and_port(inverter):
+    _, output = inverter
+    text = output.read_text()
+    block = text.split("  PIN A\n")[1].split("  END A\n")[0].splitlines()
+    assert block[:4] == ["    DIRECTION INPUT ;", "    USE SIGNAL ;", "    ANTENNAGATEAREA 0.126000 ;", "    PORT"]
+    block = text.split("  PIN Y\n")[1].split("  END Y\n")[0].splitlines()
+    assert block[:4] == ["    DIRECTION OUTPUT ;", "    USE SIGNAL ;", "    ANTENNADIFFAREA 0.378000 ;", "    PORT"]
+
+
+def test_no_devices_no_antenna_lines(written):
+    _, output = written
+    assert "ANTENNA" not in output.read_text()
 
 
 def test_command_line(tmp_path):
@@ -360,6 +452,13 @@ def test_off_grid_vertex(tmp_path, capsys):
     expect_error(tmp_path, drawing, capsys, r"met1 vertex \(3\.172, [\d.]+\) um is off the 5 nm grid")
 
 
+def test_missing_boundary(tmp_path, capsys):
+    drawing = draw_slice()
+    drawing.layout.clear_layer(drawing.layer("BOUND"))
+    drawing.boundary = [0, 0, 5500, 3680]
+    expect_error(tmp_path, drawing, capsys, rf"{CELL}\.gds: no boundary shape on layer BOUND \(235/4\)")
+
+
 def test_boundary_differs_from_port_file(tmp_path, capsys):
     drawing = draw_slice()
     drawing.boundary = [0, 0, 5500, 3680]
@@ -381,6 +480,10 @@ def test_port_file_garbled(tmp_path, capsys):
     (None, r"no layer map"),
     ("{\"LI\": ", r"layer map is not valid JSON"),
     ({key: {"calma": list(value)} for key, value in CALMA.items() if key != "MET2"}, r"layer map has no MET2"),
+    ({key: {"calma": list(value)} for key, value in CALMA.items() if key != "DIFF"}, r"layer map has no DIFF"),
+    ({key: {"calma": list(value)} for key, value in CALMA.items() if key != "POLY"}, r"layer map has no POLY"),
+    ({key: {"calma": list(value)} for key, value in CALMA.items() if key != "TAP"}, r"layer map has no TAP"),
+    ({key: {"calma": list(value)} for key, value in CALMA.items() if key != "CONT"}, r"layer map has no CONT"),
     (dict({key: {"calma": list(value)} for key, value in CALMA.items()}, MET1={"calma": [68]}),
      r"entry MET1 has no \[layer, datatype\]"),
 ])

@@ -19,12 +19,58 @@ def snap_up(value):
     return -(-value // GRID) * GRID
 
 
+NUMBER = (int, float)
+
+# every key a template may hold; a table is a dict of its keys
 TEMPLATE_KEYS = {
-    "name": None, "pitch_um": None, "bit_direction": None, "rule_set": None,
-    "power_clock": ("layer", "offset_um", "width_um"),
-    "rails": ("layer", "width_um"),
-    "slice": ("width_grid_um",),
+    "name": str,
+    "pitch_um": NUMBER,
+    "bit_direction": str,
+    "rule_set": str,
+    "power_clock": {"layer": str, "offset_um": NUMBER, "width_um": NUMBER},
+    "rails": {"layer": str, "width_um": NUMBER, "vss": str, "vdd": str},
+    "slice": {"width_grid_um": NUMBER},
+    "routing": {"met2_pitch_um": NUMBER, "met2_offset_um": NUMBER},
 }
+OPTIONAL_KEYS = {"stacks": dict}
+CHOICES = {
+    "power_clock.layer": ("met2", "met3"),
+    "rails.layer": ("met1",),
+    "rails.vss": ("bottom",),
+    "rails.vdd": ("top",),
+    "rule_set": ("min_sc", "min", "relaxed"),
+}
+REFUSED = {
+    "bit_direction": {
+        "x": "bits stacked along x need the pitch fitter's rotation, which is not built yet",
+    },
+}
+
+
+def template_error(path, key, text):
+    return DrawError(f"{path}: template key '{key}' {text}")
+
+
+def check_value(path, key, value, kind):
+    if kind is NUMBER:
+        if isinstance(value, bool) or not isinstance(value, NUMBER):
+            raise template_error(path, key, f"must be a number, not {value!r}")
+        try:
+            value_nm = nm(value)
+        except DrawError as error:
+            raise template_error(path, key, str(error)) from None
+        if value_nm <= 0:
+            raise template_error(path, key, f"must be positive, not {value}")
+        return
+    if not isinstance(value, kind):
+        raise template_error(path, key, f"must be a {kind.__name__}, not {value!r}")
+    if key in REFUSED and value in REFUSED[key]:
+        raise template_error(path, key, f"= {value!r} is refused: {REFUSED[key][value]}")
+    if key in CHOICES and value not in CHOICES[key]:
+        choices = ", ".join(repr(choice) for choice in CHOICES[key])
+        raise template_error(path, key, f"= {value!r} is not drawn (drawn: {choices})")
+    if key == "bit_direction" and value != "y":
+        raise template_error(path, key, f"= {value!r} is not drawn (drawn: 'y')")
 
 
 def load_template(path):
@@ -36,12 +82,44 @@ def load_template(path):
             data = tomllib.load(handle)
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DrawError(f"{path}: not a template: {error}") from None
-    for key, inner in TEMPLATE_KEYS.items():
+
+    for key in data:
+        if key not in TEMPLATE_KEYS and key not in OPTIONAL_KEYS:
+            raise template_error(path, key, "is unknown")
+    for key, kind in TEMPLATE_KEYS.items():
         if key not in data:
             raise DrawError(f"{path}: template has no '{key}'")
-        for name in inner or ():
-            if not isinstance(data[key], dict) or name not in data[key]:
-                raise DrawError(f"{path}: template has no '{key}.{name}'")
+        if isinstance(kind, dict):
+            table = data[key]
+            if not isinstance(table, dict):
+                raise template_error(path, key, "must be a table")
+            for name in table:
+                if name not in kind:
+                    raise template_error(path, f"{key}.{name}", "is unknown")
+            for name, inner in kind.items():
+                if name not in table:
+                    raise DrawError(f"{path}: template has no '{key}.{name}'")
+                check_value(path, f"{key}.{name}", table[name], inner)
+        else:
+            check_value(path, key, data[key], kind)
+
+    # mirrored slices keep the met2 grid only when it is symmetric about a grid cell
+    routing = data["routing"]
+    pitch, offset = nm(routing["met2_pitch_um"]), nm(routing["met2_offset_um"])
+    if 2 * offset != pitch:
+        raise template_error(path, "routing.met2_offset_um",
+                             f"must be half of routing.met2_pitch_um ({pitch / 2000:g} um), so that a mirrored "
+                             "slice keeps its tracks on the grid")
+    width_grid = nm(data["slice"]["width_grid_um"])
+    if width_grid % pitch:
+        raise template_error(path, "slice.width_grid_um", f"must be a multiple of routing.met2_pitch_um ({pitch / 1000:g} um)")
+
+    stacks = data.get("stacks", {})
+    if not isinstance(stacks, dict):
+        raise template_error(path, "stacks", "must be a table")
+    for name, slices in stacks.items():
+        if not isinstance(slices, list) or not slices or not all(isinstance(item, str) for item in slices):
+            raise template_error(path, f"stacks.{name}", "must be a list of slice names")
     return data
 
 
@@ -118,6 +196,14 @@ class Rules:
         self.m2_width = r("met2.1", "m2")
         self.m2_space = r("met2.2", "m2", "m2")
         self.m2_area = r("met2.6", "m2")
+
+        via2 = table.contact("via2")
+        self.via2 = r("via2.1a", "v2")
+        self.m2_via2 = via2.border
+        self.m2_via2_end = r("via2.4a", "v2", "m2")
+        self.m3_via2 = r("met3.4", "v2", "m3")
+        self.m3_width = r("met3.1", "m3")
+        self.m3_space = r("met3.2", "m3", "m3")
 
         self.implant_grow = table.grow["nsdm"]
         self.npc_grow = table.grow["npc"]
@@ -259,15 +345,26 @@ class Row:
         self.pdiff = (self.ntap[0] - tap_gap - r.pfet_width, self.ntap[0] - tap_gap)
         self.well_bottom = self.pdiff[0] - r.pdiff_well
 
-        track_pitch = r.licon + r.li_space
-        first = self.ndiff[1] + r.pc_diff
+        # a track is li at least li.1 high with its poly contact cut centred in it
+        self.track_overhang = max(0, snap_up((r.li_width - r.licon) // 2))
+        self.track_height = r.licon + 2 * self.track_overhang
+        track_pitch = self.track_height + r.li_space
+        contact_li = r.licon // 2 + r.li_licon_end
+        first_cut = max(self.ndiff[1] + r.pc_diff,
+                        self.centre(self.ndiff) + contact_li + r.li_space + self.track_overhang)
+        last_top = min(self.pdiff[0] - r.pc_pdiff,
+                       self.centre(self.pdiff) - contact_li - r.li_space - self.track_overhang)
         self.tracks = []
-        while first + len(self.tracks) * track_pitch + r.licon + r.pc_pdiff <= self.pdiff[0]:
-            bottom = first + len(self.tracks) * track_pitch
-            self.tracks.append((bottom, bottom + r.licon))
+        while True:
+            cut = first_cut + len(self.tracks) * track_pitch
+            if cut + r.licon > last_top:
+                break
+            self.tracks.append((cut - self.track_overhang, cut + r.licon + self.track_overhang))
 
         self.vss_rail = (0, self.rail_width)
         self.vdd_rail = (height - self.rail_width, height)
+        self.li_low = max(self.vss_rail[1], self.ptap[1] - r.diff_licon)
+        self.li_high = min(self.vdd_rail[0], self.ntap[0] + r.diff_licon)
         self.psdm_low = snap_up((self.ptap[1] + self.ndiff[0]) // 2)
         self.psdm_high = snap_up((self.pdiff[1] + self.ntap[0]) // 2)
 
@@ -278,9 +375,35 @@ class Row:
             problems.append(f"n-well {height - self.well_bottom} nm wide (nwell.1 {r.well_width})")
         if not self.tracks:
             problems.append(f"no routing track fits between the nMOS and pMOS rows (licon.14 {r.pc_diff} nm, "
-                            f"li.3 {r.li_space} nm, licon.9 + psdm.5a {r.pc_pdiff} nm)")
+                            f"li.1 {r.li_width} nm, li.3 {r.li_space} nm, licon.9 + psdm.5a {r.pc_pdiff} nm)")
         if problems:
             raise DrawError(f"pitch {height / 1000:.3f} um: " + "; ".join(problems))
+        self.check_rails(r)
+
+    def check_rails(self, r):
+        """Rails must hold their mcon row and clear the met1 and li of the device rows."""
+        least = max(r.m1_width, r.mcon + 2 * r.m1_mcon)
+        if self.rail_width < least:
+            raise DrawError(f"template key 'rails.width_um' = {self.rail_width / 1000:g} um is below "
+                            f"{least / 1000:g} um, the mcon row's met1.4 enclosure (mcon.1 {r.mcon} nm, "
+                            f"met1.4 {r.m1_mcon} nm) or met1.1 {r.m1_width} nm")
+
+        # met1 pads and li over the row contacts reach this far from the row centre
+        pad = max(r.mcon // 2 + r.m1_mcon_end, r.via1 // 2 + r.m1_via1_end)
+        li_pad = r.licon // 2 + r.li_licon_end
+        room = {
+            "VSS met1": (self.centre(self.ndiff) - pad) - self.vss_rail[1],
+            "VDD met1": self.vdd_rail[0] - (self.centre(self.pdiff) + pad),
+            "VSS li": (self.centre(self.ndiff) - li_pad) - self.li_low,
+            "VDD li": self.li_high - (self.centre(self.pdiff) + li_pad),
+        }
+        needed = {"VSS met1": (r.m1_space, "met1.2"), "VDD met1": (r.m1_space, "met1.2"),
+                  "VSS li": (r.li_space, "li.3"), "VDD li": (r.li_space, "li.3")}
+        for part, gap in room.items():
+            spacing, rule = needed[part]
+            if gap < spacing:
+                raise DrawError(f"template key 'rails.width_um' = {self.rail_width / 1000:g} um leaves the {part} rail "
+                                f"{gap} nm from the device row contacts, below {rule} {spacing} nm")
 
     def track(self, index):
         if index >= len(self.tracks):
@@ -298,21 +421,42 @@ class Slice(Drawing):
 
     def __post_init__(self):
         super().__post_init__()
-        self.row = Row(self.rules, self.template)
-        slice_template = self.template["slice"]
-        self.width_grid = nm(slice_template["width_grid_um"])
-        self.pc_track_x = nm(self.template["power_clock"]["offset_um"])
-        self.pc_track_width = nm(self.template["power_clock"]["width_um"])
-        self.pc_layer = self.template["power_clock"]["layer"].upper()
+        r = self.rules
+        self.row = Row(r, self.template)
+        self.width_grid = nm(self.template["slice"]["width_grid_um"])
         self.margin = {
-            "DIFF": snap_up(self.rules.diff_space // 2),
-            "POLY": snap_up(self.rules.poly_space // 2),
-            "LI": snap_up(self.rules.li_space // 2),
-            "MET1": snap_up(self.rules.m1_space // 2),
-            "NPC": snap_up(self.rules.npc_space // 2),
+            "DIFF": snap_up(r.diff_space // 2),
+            "POLY": snap_up(r.poly_space // 2),
+            "LI": snap_up(r.li_space // 2),
+            "MET1": snap_up(r.m1_space // 2),
+            "MET2": snap_up(r.m2_space // 2),
         }
         self.strips = {}
-        self.npc_boxes = []
+        self.poly_contacts = 0
+
+        # power-clock track
+        track = self.template["power_clock"]
+        self.pc_layer = track["layer"].upper()
+        self.pc_track_x = nm(track["offset_um"])
+        self.pc_track_width = nm(track["width_um"])
+        least, space, rule = ((r.m2_width, r.m2_space, "met2") if self.pc_layer == "MET2"
+                              else (r.m3_width, r.m3_space, "met3"))
+        if self.pc_track_width < least:
+            raise DrawError(f"template key 'power_clock.width_um' = {self.pc_track_width / 1000:g} um is below "
+                            f"{rule}.1 {least} nm")
+        if self.pc_track_width % (2 * GRID):
+            raise DrawError(f"template key 'power_clock.width_um' = {self.pc_track_width / 1000:g} um puts the "
+                            f"track edges off the {GRID} nm grid")
+        inset = self.pc_track_x - self.pc_track_width // 2
+        if inset < snap_up(space // 2):
+            raise DrawError(f"template key 'power_clock.offset_um' = {self.pc_track_x / 1000:g} um puts the track "
+                            f"{inset} nm from the slice edge, below half of {rule}.2 ({snap_up(space // 2)} nm)")
+        self.margin[self.pc_layer] = snap_up(space // 2)
+
+        # met2 tracks of the template
+        routing = self.template["routing"]
+        self.met2_pitch = nm(routing["met2_pitch_um"])
+        self.met2_offset = nm(routing["met2_offset_um"])
 
     # devices
 
@@ -360,9 +504,11 @@ class Slice(Drawing):
                             f"below {self.diff_margin(span)} nm")
         self.box("DIFF", left, span[0], right, span[1])
 
+        li_half = max(r.licon, r.li_width) // 2
         for x_contact, _ in contacts:
             self.centred("CONT", x_contact, y_centre, r.licon, r.licon)
-            self.centred("LI", x_contact, y_centre, r.licon, r.licon + 2 * r.li_licon_end)
+            self.box("LI", x_contact - li_half, y_centre - r.licon // 2 - r.li_licon_end,
+                     x_contact + li_half, y_centre + r.licon // 2 + r.li_licon_end)
         for x_gate, _ in gates:
             self.box("POLY", x_gate - r.gate_length // 2, span[0] - r.endcap, x_gate + r.gate_length // 2, span[1] + r.endcap)
 
@@ -375,20 +521,28 @@ class Slice(Drawing):
 
     # poly contacts and local wiring
 
-    def poly_contact(self, x_gate, track, x_contact=None):
-        """Poly contact on a channel track, at the gate or moved sideways by a poly jog."""
+    def poly_contact(self, x_gate, track, x_contact=None, from_row="n"):
+        """Poly contact on a channel track, at the gate or moved sideways by a poly jog.
+
+        The gate poly runs to the pad from the nMOS row, or from the pMOS row when
+        from_row is "p", so a track can hold separate gates of the two rows.
+        """
         r = self.rules
         x_contact = x_gate if x_contact is None else x_contact
         y0, y1 = self.row.track(track)
-        pad_y0, pad_y1 = y0 - r.poly_licon_end, y1 + r.poly_licon_end
-        self.gate_poly(x_gate, self.row.ndiff[1], pad_y1)
+        y_cut = (y0 + y1) // 2
+        cut0, cut1 = y_cut - r.licon // 2, y_cut + r.licon // 2
+        pad_y0, pad_y1 = cut0 - r.poly_licon_end, cut1 + r.poly_licon_end
+        if from_row == "n":
+            self.gate_poly(x_gate, self.row.ndiff[1], pad_y1)
+        else:
+            self.gate_poly(x_gate, pad_y0, self.row.pdiff[0])
         self.box("POLY", min(x_contact - r.licon // 2 - r.poly_licon, x_gate - r.gate_length // 2), pad_y0,
                  max(x_contact + r.licon // 2 + r.poly_licon, x_gate + r.gate_length // 2), pad_y1)
-        self.box("CONT", x_contact - r.licon // 2, y0, x_contact + r.licon // 2, y1)
+        self.box("CONT", x_contact - r.licon // 2, cut0, x_contact + r.licon // 2, cut1)
         li = self.box("LI", x_contact - r.licon // 2 - r.li_licon_end, y0, x_contact + r.licon // 2 + r.li_licon_end, y1)
-        self.npc_boxes.append((x_contact - r.licon // 2 - r.npc_grow, y0 - r.npc_grow,
-                               x_contact + r.licon // 2 + r.npc_grow, y1 + r.npc_grow))
-        return {"x": x_contact, "y": (y0 + y1) // 2, "li": li}
+        self.poly_contacts += 1
+        return {"x": x_contact, "y": y_cut, "li": li}
 
     def li_track(self, track, x0, x1):
         r = self.rules
@@ -398,6 +552,12 @@ class Slice(Drawing):
     def li_box(self, x0, y0, x1, y1):
         self.box("LI", x0, y0, x1, y1)
 
+    def li_riser(self, x, y_from, track):
+        """li from a row contact at (x, y_from) up or down to a track, joining the track's li."""
+        r = self.rules
+        y0, y1 = self.row.track(track)
+        self.box("LI", x - r.li_width // 2, min(y_from, y0), x + r.li_width // 2, max(y_from, y1))
+
     def mcon(self, x, y):
         r = self.rules
         self.centred("MCON", x, y, r.mcon, r.mcon)
@@ -406,20 +566,70 @@ class Slice(Drawing):
         y0, y1 = self.row.track(track)
         return (y0 + y1) // 2
 
-    def met1_column(self, x, y_low, y_high, via_points=()):
-        """Vertical met1 joining contacts of one net, with an mcon at each point."""
+    def met1_column(self, x, y_low, y_high, mcons=None):
+        """Vertical met1 of one net, with an mcon at each of the given heights (default: both ends)."""
         r = self.rules
         half = r.mcon // 2 + r.m1_mcon
         self.box("MET1", x - half, y_low - r.mcon // 2 - r.m1_mcon_end, x + half, y_high + r.mcon // 2 + r.m1_mcon_end)
-        for y in {y_low, y_high, *via_points}:
+        for y in sorted({y_low, y_high} if mcons is None else set(mcons)):
+            if not y_low <= y <= y_high:
+                raise DrawError(f"{self.name}: mcon at y {y} lies off the met1 column at x {x}")
+            self.mcon(x, y)
+
+    def met1_strap(self, y, x_low, x_high, mcons):
+        """Horizontal met1 of one net at height y, with an mcon at each given x."""
+        r = self.rules
+        half = r.mcon // 2 + r.m1_mcon
+        self.box("MET1", x_low - r.mcon // 2 - r.m1_mcon_end, y - half, x_high + r.mcon // 2 + r.m1_mcon_end, y + half)
+        for x in sorted(set(mcons)):
+            if not x_low <= x <= x_high:
+                raise DrawError(f"{self.name}: mcon at x {x} lies off the met1 strap at y {y}")
             self.mcon(x, y)
 
     def pin_label(self, metal, net, box):
         self.box(metal + "PIN", *box)
         self.label(metal + "TXT", net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
 
+    # pins on the met2 grid
+
+    def met2_track(self, index):
+        return self.met2_offset + index * self.met2_pitch
+
+    def output_pin(self, net, x, y, track):
+        """Pin on a met1 column at x, widened where needed so that a via1 centred on met2 track fits."""
+        r = self.rules
+        half = r.mcon // 2 + r.m1_mcon
+        x_track = self.met2_track(track)
+        box = (min(x - half, x_track - r.via1 // 2), y - half, max(x + half, x_track + r.via1 // 2), y + half)
+        self.box("MET1", *box)
+        self.pin_label("MET1", net, box)
+        return box
+
+    def input_pin(self, net, contact, track):
+        """Pin on a poly contact's li, stretched along its track to hold an mcon centred on met2 track."""
+        r = self.rules
+        x_track = self.met2_track(track)
+        x0, y0, x1, y1 = contact["li"]
+        if y1 - y0 < r.mcon:
+            raise DrawError(f"{self.name}: track li {y1 - y0} nm high cannot hold an mcon (mcon.1 {r.mcon} nm)")
+        box = (min(x0, x_track - r.mcon // 2), y0, max(x1, x_track + r.mcon // 2), y1)
+        if box != (x0, y0, x1, y1):
+            self.box("LI", *box)
+        self.pin_label("LI", net, box)
+        return box
+
+    # power clock
+
+    def align_to_power_clock(self, offset, least):
+        """First contact x that puts the contact offset from it under the power-clock track."""
+        x_first = self.pc_track_x - offset
+        if x_first < least:
+            raise DrawError(f"{self.name}: template key 'power_clock.offset_um' = {self.pc_track_x / 1000:g} um "
+                            f"is too near the slice edge, the slice needs at least {(least + offset) / 1000:g} um")
+        return x_first
+
     def power_clock_tap(self, x, y):
-        """mcon, met1 pad, via1 and a met2 stub from (x, y) to the power-clock track."""
+        """mcon, met1 pad and via1 at (x, y), joined to the power-clock track on met2 or through via2 on met3."""
         r = self.rules
         self.mcon(x, y)
         half_x = max(r.via1 // 2 + r.m1_via1, r.mcon // 2 + r.m1_mcon)
@@ -429,11 +639,20 @@ class Slice(Drawing):
             area_x += GRID
         self.box("MET1", x - area_x, y - half_y, x + area_x, y + half_y)
         self.centred("VIA1", x, y, r.via1, r.via1)
-        stub_half = r.via1 // 2 + r.m2_via1
-        if x != self.pc_track_x:
-            x0 = min(x - r.via1 // 2 - r.m2_via1_end, self.pc_track_x)
-            x1 = max(x + r.via1 // 2 + r.m2_via1_end, self.pc_track_x)
-            self.box(self.pc_layer, x0, y - stub_half, x1, y + stub_half)
+
+        # met2 pad over via1, and over via2 where the track is met3
+        pad_x = r.via1 // 2 + r.m2_via1
+        pad_y = r.via1 // 2 + r.m2_via1_end
+        if self.pc_layer == "MET3":
+            pad_x = max(pad_x, r.via2 // 2 + r.m2_via2)
+            pad_y = max(pad_y, r.via2 // 2 + r.m2_via2_end)
+        x0 = min(x - pad_x, self.pc_track_x - pad_x)
+        x1 = max(x + pad_x, self.pc_track_x + pad_x)
+        self.box("MET2", x0, y - pad_y, x1, y + pad_y)
+        if self.pc_layer == "MET3":
+            self.centred("VIA2", self.pc_track_x, y, r.via2, r.via2)
+            half = r.via2 // 2 + r.m3_via2
+            self.box("MET3", self.pc_track_x - half, y - half, self.pc_track_x + half, y + half)
         return area_x
 
     # edges
@@ -446,8 +665,7 @@ class Slice(Drawing):
         return {
             "diff": self.margin["DIFF"] + diff_end,
             "pdiff": max(self.margin["DIFF"], r.pdiff_well) + diff_end,
-            "poly_contact": max(self.margin["NPC"] + r.licon // 2 + r.npc_grow,
-                                self.margin["POLY"] + r.licon // 2 + r.poly_licon,
+            "poly_contact": max(self.margin["POLY"] + r.licon // 2 + r.poly_licon,
                                 self.margin["LI"] + r.licon // 2 + r.li_licon_end),
         }
 
@@ -460,11 +678,8 @@ class Slice(Drawing):
     def content_right(self):
         right = 0
         for name, margin in self.margin.items():
-            if name == "NPC":
-                boxes = [kdb.Box(*box) for box in self.npc_boxes]
-            else:
-                boxes = [shape.bbox() for shape in self.cell.shapes(self.layer(name)).each()]
-            for box in boxes:
+            for shape in self.cell.shapes(self.layer(name)).each():
+                box = shape.bbox()
                 if name == "DIFF":
                     margin = self.diff_margin((box.bottom, box.top))
                 right = max(right, box.right + margin)
@@ -472,12 +687,24 @@ class Slice(Drawing):
 
     # template parts
 
-    def finish(self):
-        """Boundary, rails, taps, wells, implants, NPC and the power-clock track."""
+    def finish(self, width=None, power_clock=True):
+        """Boundary, rails, taps, wells, implants, NPC and the power-clock track.
+
+        width: a fixed slice width (a filler, or a bit widened to its stack); by default the
+        least width on the template's grid that holds the devices and the track.
+        """
         r = self.rules
         row = self.row
-        width = max(self.content_right(), self.pc_track_x + self.pc_track_width // 2 + snap_up(r.m2_space // 2))
-        width = -(-width // self.width_grid) * self.width_grid
+        least = self.content_right()
+        if power_clock:
+            least = max(least, self.pc_track_x + self.pc_track_width // 2 + self.margin[self.pc_layer])
+        least = max(least, self.width_grid)
+        least = -(-least // self.width_grid) * self.width_grid
+        if width is None:
+            width = least
+        elif width < least or width % self.width_grid:
+            raise DrawError(f"{self.name}: width {width} nm is not a multiple of {self.width_grid} nm "
+                            f"of at least {least} nm")
         self.width = width
         height = row.height
 
@@ -486,9 +713,7 @@ class Slice(Drawing):
             self.box("STDCELL", 0, 0, width, height)
 
         # rails
-        li_low = max(row.vss_rail[1], row.ptap[1] - r.diff_licon)
-        li_high = min(row.vdd_rail[0], row.ntap[0] + r.diff_licon)
-        for net, rail, li in (("VSS", row.vss_rail, (0, li_low)), ("VDD", row.vdd_rail, (li_high, height))):
+        for net, rail, li in (("VSS", row.vss_rail, (0, row.li_low)), ("VDD", row.vdd_rail, (row.li_high, height))):
             self.box("MET1", 0, rail[0], width, rail[1])
             self.box("LI", 0, li[0], width, li[1])
             y = (rail[0] + rail[1]) // 2
@@ -517,21 +742,28 @@ class Slice(Drawing):
         self.box("PSDM", 0, row.pdiff[0] - r.implant_grow, width, row.psdm_high)
         self.box("NSDM", 0, row.psdm_high, width, height)
 
-        # nitride poly cut, with gaps below its spacing closed
-        if self.npc_boxes:
-            npc = kdb.Region()
-            for box in self.npc_boxes:
-                npc.insert(kdb.Box(*box))
-            half = snap_up(self.rules.npc_space // 2)
-            npc = npc.sized(half).sized(-half).merged()
-            narrow = npc.width_check(self.rules.npc_space)
-            if not narrow.is_empty():
-                edge = next(iter(narrow.each())).first
-                raise DrawError(f"{self.name}: NPC narrower than {self.rules.npc_space} nm near ({edge.p1.x}, {edge.p1.y}), "
-                                "move the poly contacts apart")
-            self.cell.shapes(self.layer("NPC")).insert(npc)
+        # one nitride poly cut stripe over every track, so that stripes of abutting slices join
+        if self.poly_contacts:
+            first, last = row.tracks[0], row.tracks[-1]
+            bottom = first[0] + row.track_overhang - r.npc_grow
+            top = last[1] - row.track_overhang + r.npc_grow
+            if top - bottom < r.npc_space:
+                raise DrawError(f"{self.name}: NPC stripe {top - bottom} nm high, below {r.npc_space} nm")
+            self.box("NPC", 0, bottom, width, top)
 
         # power clock
-        half = self.pc_track_width // 2
-        self.box(self.pc_layer, self.pc_track_x - half, 0, self.pc_track_x + half, height)
-        self.pin_label(self.pc_layer, "PC", (self.pc_track_x - half, 0, self.pc_track_x + half, height))
+        if power_clock:
+            half = self.pc_track_width // 2
+            track = (self.pc_track_x - half, 0, self.pc_track_x + half, height)
+            self.box(self.pc_layer, *track)
+            self.pin_label(self.pc_layer, "PC", track)
+
+
+class Filler(Slice):
+    """Rails, taps, wells and implants of a given width, with no device and no power-clock track."""
+
+    def __init__(self, table, template, name, width):
+        super().__init__(table, template, name)
+        self.port("VDD", "INOUT", "POWER")
+        self.port("VSS", "INOUT", "GROUND")
+        self.finish(width=width, power_clock=False)

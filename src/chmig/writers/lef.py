@@ -19,6 +19,8 @@ METALS = (
 )
 VIAS = (("li1", "MCON", "met1"), ("met1", "VIA1", "met2"), ("met2", "VIA2", "met3"))
 BOUNDARY_KEY = "BOUND"
+DIFF_KEY, TAP_KEY, POLY_KEY, CONTACT_KEY = "DIFF", "TAP", "POLY", "CONT"
+ANTENNA_USES = ("SIGNAL", "CLOCK")
 
 DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
 USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
@@ -49,6 +51,8 @@ class Pin:
     port: Port
     rects: dict = field(default_factory=dict)
     more_ports: list = field(default_factory=list)
+    gate_area_um2: float = 0.0
+    diff_area_um2: float = 0.0
 
 
 @dataclass
@@ -76,7 +80,7 @@ def load_layer_map(path):
     if not isinstance(data, dict):
         raise LefError(f"{path}: layer map is not a JSON object")
     needed = [key for _, *keys in METALS for key in keys]
-    needed += [via for _, via, _ in VIAS] + [BOUNDARY_KEY]
+    needed += [via for _, via, _ in VIAS] + [BOUNDARY_KEY, DIFF_KEY, TAP_KEY, POLY_KEY, CONTACT_KEY]
     layers = {}
     for key in needed:
         entry = data.get(key)
@@ -209,10 +213,11 @@ def top_labels(layout, top, layer_map):
 
 
 def boundary_box(layout, top, layer_map, grid, ports_file, port_boundary):
-    index = find_layer(layout, layer_map[BOUNDARY_KEY])
+    calma = layer_map[BOUNDARY_KEY]
+    index = find_layer(layout, calma)
     region = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
     if region.is_empty():
-        return port_boundary
+        raise LefError(f"{grid.source}: no boundary shape on layer {BOUNDARY_KEY} ({calma[0]}/{calma[1]})")
     region.merge()
     grid.check_region(region, "boundary")
     if region.count() != 1 or not region[0].is_box():
@@ -246,6 +251,55 @@ class NetProbe:
         return None if net is None else net.cluster_id
 
 
+# nets from diffusion and poly up to met3, for the antenna areas of signal pins
+class DeviceNets:
+    def __init__(self, layout, top, layer_map):
+        self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.dbu = layout.dbu
+
+        def drawn(key):
+            return self.netlist.make_layer(layout.layer(db.LayerInfo(*layer_map[key])), key)
+
+        diff, tap, poly, contact = drawn(DIFF_KEY), drawn(TAP_KEY), drawn(POLY_KEY), drawn(CONTACT_KEY)
+
+        # the source and drain sides of a gate are separate nets, so diffusion connects only outside poly
+        self.gate = poly & diff
+        self.source_drain = diff - poly
+        self.netlist.register(self.gate, "gate")
+        self.netlist.register(self.source_drain, "source_drain")
+
+        self.metals = {lef_name: drawn(key) for lef_name, key, _, _ in METALS}
+        for region in (self.source_drain, tap, poly, self.gate, contact, *self.metals.values()):
+            self.netlist.connect(region)
+        self.netlist.connect(self.gate, poly)
+        for lower in (self.source_drain, tap, poly):
+            self.netlist.connect(lower, contact)
+        self.netlist.connect(contact, self.metals["li1"])
+        for lower, via, upper in VIAS:
+            cut = drawn(via)
+            self.netlist.connect(cut)
+            self.netlist.connect(self.metals[lower], cut)
+            self.netlist.connect(cut, self.metals[upper])
+        self.netlist.extract_netlist()
+
+    def areas(self, pieces, source, port_name):
+        nets = {}
+        for lef_name, piece in pieces:
+            point = next(piece.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()).bbox().center()
+            net = self.netlist.probe_net(self.metals[lef_name], point)
+            if net is None:
+                raise LefError(f"{source}: no net found under the {lef_name} of port {port_name}")
+            nets[net.cluster_id] = net
+
+        gate = db.Region()
+        source_drain = db.Region()
+        for net in nets.values():
+            gate += self.netlist.shapes_of_net(net, self.gate, True)
+            source_drain += self.netlist.shapes_of_net(net, self.source_drain, True)
+        scale = self.dbu * self.dbu
+        return gate.merged().area() * scale, source_drain.merged().area() * scale
+
+
 def build_macro(layout, top, port_file, layer_map, source="layout", ports_source="port file"):
     grid = Grid(layout, source)
 
@@ -273,6 +327,7 @@ def build_macro(layout, top, port_file, layer_map, source="layout", ports_source
     # pin shapes
     probe = None
     pins = []
+    signals = []
     taken = {lef_name: db.Region() for lef_name in metal}
     owners = {}
     for port in port_file.ports:
@@ -326,6 +381,14 @@ def build_macro(layout, top, port_file, layer_map, source="layout", ports_source
             if number:
                 pin.more_ports.append(rects)
         pins.append(pin)
+        if port.use in ANTENNA_USES:
+            signals.append((pin, [(lef_name, piece) for lef_name, piece, _ in pieces]))
+
+    # antenna areas of signal and clock pins
+    if signals:
+        devices = DeviceNets(layout, top, layer_map)
+        for pin, pieces in signals:
+            pin.gate_area_um2, pin.diff_area_um2 = devices.areas(pieces, source, pin.port.name)
 
     # everything else is an obstruction
     obstructions = {}
@@ -369,6 +432,10 @@ def format_lef(macro):
             f"    DIRECTION {pin.port.direction} ;",
             f"    USE {pin.port.use} ;",
         ]
+        if pin.gate_area_um2 > 0:
+            lines.append(f"    ANTENNAGATEAREA {pin.gate_area_um2:.6f} ;")
+        if pin.diff_area_um2 > 0:
+            lines.append(f"    ANTENNADIFFAREA {pin.diff_area_um2:.6f} ;")
         for port_rects in [pin.rects] + pin.more_ports:
             lines.append("    PORT")
             for lef_name, rects in port_rects.items():
