@@ -11,9 +11,14 @@ SLICES := buf pfal_and2
 TEMPLATES := source
 CELLS := $(foreach t,$(TEMPLATES),$(addsuffix __$(t),$(SLICES)))
 
-STACKS := mixed__source
+# the stacks of the template's [stacks] table; the base python reads it, because the venv may not exist yet
+STACKS := $(addsuffix __source,$(shell $(BASE_PYTHON) -c 'import tomllib; \
+  print(" ".join(tomllib.load(open("templates/source.toml", "rb")).get("stacks", {})))'))
+ARRAYS := abut__source
 STACK_GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(STACKS)))
 STACK_SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(STACKS)))
+ARRAY_GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(ARRAYS)))
+ARRAY_SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(ARRAYS)))
 
 GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CELLS)))
 SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(CELLS)))
@@ -22,7 +27,7 @@ TABLES := $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json $(BUILD)/rules/laye
 RULE_SOURCES := $(wildcard src/chmig/rules/*.py)
 DRAW_SOURCES := $(wildcard src/chmig/geometry/*.py)
 
-.PHONY: all venv rules layouts schematics lef stacks test signoff check pending clean fault-cell
+.PHONY: all venv rules layouts schematics lef stacks test pins signoff check pending clean fault-cell
 .DELETE_ON_ERROR:
 
 all: rules layouts schematics lef stacks
@@ -58,15 +63,26 @@ $(SCHEMATICS): $(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/%
 
 lef: $(LEFS)
 
-STACK_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS)))
+STACK_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS) $(ARRAYS)))
 
-stacks: $(STACK_GDS) $(STACK_SCHEMATICS) $(STACK_LEFS)
+stacks: $(STACK_GDS) $(STACK_SCHEMATICS) $(ARRAY_GDS) $(ARRAY_SCHEMATICS) $(STACK_LEFS)
 
-$(STACK_GDS): $(BUILD)/gds/%__source.gds: templates/source.toml $(GDS) src/chmig/writers/stack.py
-	$(CHMIG) stack layout --template templates/source.toml --stack $* -o $@
+# narrower bits are filled with rails, taps, wells and implants to the stack width
+$(STACK_GDS): $(BUILD)/gds/%__source.gds: templates/source.toml $(GDS) $(BUILD)/rules/min_sc.json $(DRAW_SOURCES) src/chmig/writers/stack.py
+	$(CHMIG) stack layout --template templates/source.toml --rules $(BUILD)/rules/min_sc.json --stack $* -o $@
 
 $(STACK_SCHEMATICS): $(BUILD)/schematic/%__source.spice: templates/source.toml $(SCHEMATICS) src/chmig/writers/stack.py
 	$(CHMIG) stack netlist --template templates/source.toml --stack $* -o $@
+
+# every pair of slices side by side in both x mirrors, and each stack beside itself, for the DRC of abutment
+$(BUILD)/gds/abut__source.gds: templates/source.toml $(GDS) $(BUILD)/rules/min_sc.json $(DRAW_SOURCES) src/chmig/writers/stack.py
+	$(CHMIG) stack array --template templates/source.toml --rules $(BUILD)/rules/min_sc.json --slices $(SLICES) -o $@
+
+$(BUILD)/schematic/abut__source.spice: templates/source.toml $(SCHEMATICS) src/chmig/writers/stack.py
+	$(CHMIG) stack array-netlist --template templates/source.toml --slices $(SLICES) -o $@
+
+# the port file is written with the layout, and the LEF rule needs it named as a target
+$(STACK_GDS:.gds=.json) $(ARRAY_GDS:.gds=.json): %.json: %.gds ;
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
@@ -76,6 +92,13 @@ fault-cell: $(VENV)/.stamp
 	test -n "$(CELL)"
 	rm -f $(TABLES) $(BUILD)/gds/$(CELL).gds $(BUILD)/gds/$(CELL).json
 	$(MAKE) --no-print-directory $(BUILD)/gds/$(CELL).gds
+
+# a via1 landing on the met2 grid for every signal pin of every slice
+pins: layouts
+	@$(call TIMED,(status=0; for cell in $(CELLS); do template=templates/$${cell##*__}.toml; \
+	  table=$$(sed -n 's/^rule_set = "\(.*\)"/\1/p' $$template); echo "$$cell:"; \
+	  $(CHMIG) pins $(BUILD)/gds/$$cell.gds --ports $(BUILD)/gds/$$cell.json --template $$template \
+	  --rules $(BUILD)/rules/$$table.json || status=1; done; exit $$status),pin access)
 
 # each stage prints its own time, so CI can hold it against the budget
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
@@ -89,7 +112,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: all test signoff
+check: all test pins signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -5,6 +5,7 @@ COMMANDS = {
     "rules": ("chmig.rules.reader", "read the kit's Magic tech file into rule tables"),
     "lef": ("chmig.writers.lef", "write a LEF macro from a slice GDS"),
     "stack": ("chmig.writers.stack", "tile slices into a 4-bit stack, or write its netlist"),
+    "pins": ("chmig.checks.pins", "find a via1 landing on the met2 grid for every signal pin"),
 }
 
 
