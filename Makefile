@@ -63,7 +63,8 @@ $(SCHEMATICS): $(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/%
 
 lef: $(LEFS)
 
-STACK_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS) $(ARRAYS)))
+# array LEFs stay out of build/lef, whose files are compared with the committed views
+STACK_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS))) $(addprefix $(BUILD)/lef/arrays/,$(addsuffix .lef,$(ARRAYS)))
 
 stacks: $(STACK_GDS) $(STACK_SCHEMATICS) $(ARRAY_GDS) $(ARRAY_SCHEMATICS) $(STACK_LEFS)
 
@@ -81,10 +82,13 @@ $(BUILD)/gds/abut__source.gds: templates/source.toml $(GDS) $(BUILD)/rules/min_s
 $(BUILD)/schematic/abut__source.spice: templates/source.toml $(SCHEMATICS) src/chmig/writers/stack.py
 	$(CHMIG) stack array-netlist --template templates/source.toml --slices $(SLICES) -o $@
 
-# the port file is written with the layout, and the LEF rule needs it named as a target
-$(STACK_GDS:.gds=.json) $(ARRAY_GDS:.gds=.json): %.json: %.gds ;
+# the port file is written with its layout, and the LEF rule needs it named as a target
+$(GDS:.gds=.json) $(STACK_GDS:.gds=.json) $(ARRAY_GDS:.gds=.json): %.json: %.gds ;
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py
+	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
+
+$(BUILD)/lef/arrays/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
 
 # one cell's chain alone, for a planted fault; its earlier outputs go first

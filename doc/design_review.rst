@@ -193,3 +193,103 @@ others wait for parts that are not built yet.
        every corner that has a Liberty file, and written as tables over PC
        slew.
      - Not built yet (``chmig:figure:setup_hold``).
+
+Review of the first drawings
+----------------------------
+
+These faults were found by probing what had landed: the generators run on
+altered templates and tables, Magic's full rules run on composed arrangements,
+and the LEF writer run on a damaged GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Template values were accepted but not drawn. ``bit_direction = "x"``,
+       ``rails.layer = "met2"`` and VSS on top gave the source geometry, a met3
+       power clock had no via2, and rail widths of 0.20 um (met1.4) and
+       0.70 um (Y shorted to VSS), a PC width of 0.10 um and a PC offset of
+       0.10 um were all drawn with exit 0.
+     - high
+     - Every key is drawn as stated or refused with a ``DrawError`` that names
+       it, unknown keys included. A met3 track gets a met2 pad, via2 and a met3
+       pad at each tap. Rail width is held between the mcon row's met1.4
+       enclosure and li.3 to the row contacts, and the PC width and offset
+       against met2.1 (met3.1) and half of met2.2 (met3.2). ``x`` stays
+       refused on ``chmig:template:bit_direction_x``.
+     - ``tests/test_template.py``, one case per key just past its limit. The
+       met3 track and both rail limits (0.23 and 0.53 um) were also drawn for
+       buf and pfal_and2 and passed ``signoff run --only drc,lvs`` in a
+       scratch copy. That run is not part of CI.
+   * - P2
+     - Track heights, the li over each diffusion contact and the B contact of
+       ``pfal_and2`` used licon.1 where li.1 is the rule, so a table with
+       li.1 of 0.20 um gave 18 and 20 li edges under li.1.
+     - medium
+     - Every li dimension uses li.1. A track is li.1 high with its cut
+       centred in it and keeps li.3 from the row contacts' li, and ``Row``
+       gives the least pitch from the same values.
+     - ``tests/test_template.py``: both slices drawn with li.1 of 0.20 um have
+       no li narrower than that, the least pitch grows by 30 nm for each gap
+       between tracks, and a raised li.3 keeps the tracks off the row contacts.
+   * - P3
+     - Side-by-side abutment was claimed but only the mixed stack, which tiles
+       along the bit direction, was signed off.
+     - medium
+     - ``abut__source`` holds every ordered pair of slices side by side in
+       both x mirrors, and two mixed stacks side by side.
+     - ``abut__source`` in ``signoff/stacks.toml`` (drc, lvs, pex, lef).
+   * - P4
+     - The buf bits of ``mixed__source`` were a column narrower than its
+       pfal_and2 bits. Two such stacks side by side gave nwell.2a and hvi.5
+       errors at the notches, while the LEF declared a rectangle.
+     - high
+     - Every bit of a stack is filled to the stack width with rails, taps,
+       wells and implants.
+     - ``tests/test_stack.py`` and the mixed stacks of ``abut__source``.
+   * - P5
+     - The Y column of ``pfal_and2`` lay under the PC track, buf's output
+       landings cleared PC by exactly 0.14 um in one orientation, no input
+       centre lay on the met2 grid, and a PC met2 stub blocked four tracks.
+     - medium
+     - The pMOS latch source on PC sits under the track, so no slice draws
+       met2 besides the track. Pins are stretched to hold a via1 (or an mcon
+       under it) on a met2 track of the template's grid.
+     - ``chmig pins`` on every slice in ``make check``, and
+       ``tests/test_pins.py`` with a pin under PC and pads 5 nm too close.
+   * - P6
+     - With the boundary removed and 5.52 um in the port file, the LEF writer
+       declared ``SIZE 5.520 BY 4.140`` for a 2.76 um cell.
+     - medium
+     - A GDS without a boundary shape is an error.
+     - ``tests/test_lef.py``, the missing-boundary case.
+   * - P7
+     - The LEF had no ``ANTENNAGATEAREA`` or ``ANTENNADIFFAREA``.
+     - low
+     - Both are written for every signal and clock pin from nets extracted
+       through diffusion, poly, li and metal.
+     - ``tests/test_lef.py`` compares both with a hand calculation on a test
+       inverter, with poly splitting the output's diffusion.
+   * - P8
+     - buf was 2.76 um wide only because the NPC of one poly contact, plus half
+       the NPC spacing, ended 0.02 um past its fifth column.
+     - low
+     - NPC is one stripe across the slice over every track.
+     - ``tests/test_template.py`` checks the stripe and the widths (buf
+       2.30 um, pfal_and2 3.22 um), and ``signoff run`` the DRC of both and
+       of ``abut__source``.
+   * - P9
+     - The template claimed that ``chmig min-pitch`` checks its pitch, and the
+       README said that the stack list comes from the template while the
+       Makefile named it.
+     - low
+     - The template states the pitch as an estimate held on
+       ``chmig:tool:min_pitch``, and the Makefile reads the ``[stacks]``
+       table.
+     - No test. The template, README and Makefile were corrected.

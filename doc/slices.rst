@@ -5,7 +5,8 @@ A slice is one bit of one datapath function. Its height is the template pitch
 along the bit direction, and its width is whatever its devices need, rounded up
 to the template's width grid (0.46 um in ``source``). Every slice of a template
 shares the same row structure, so any two slices abut side by side and any two
-stack along the bit direction with every odd bit mirrored. The generator
+stack along the bit direction with every odd bit mirrored. Both arrangements
+are signed off (see Stacks and Abutment array below). The generator
 scripts in ``slices/`` place devices, contacts and wires with
 ``src/chmig/geometry/draw.py``, and every dimension comes from the rule table
 of the template's rule set.
@@ -14,9 +15,8 @@ Row structure
 -------------
 
 The rows below are those of the ``source`` template (pitch 4.14 um, table
-``min_sc``), as ``Row`` computed them from ``build/rules/min_sc.json`` for
-``make layouts`` on the commit that added this page. Heights are in um from the
-bottom of the slice.
+``min_sc``), as ``Row`` computes them from ``build/rules/min_sc.json`` for
+``make layouts``. Heights are in um from the bottom of the slice.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,11 @@ bottom of the slice.
    * - routing tracks 0 to 3 (li, poly contacts)
      - 1.235
      - 2.425
-     - licon.14 above the nMOS row, li.3 between tracks
+     - licon.14 above the nMOS row, li.1 high, li.3 apart
+   * - NPC stripe
+     - 1.135
+     - 2.525
+     - every track's poly contact cut grown by 0.1 um
    * - n-well
      - 2.810
      - 4.140
@@ -58,13 +62,59 @@ bottom of the slice.
      - 4.140
      - template ``rails.width_um``
 
-The implants are bands across the whole slice width: PSDM over the p-tap up to
-0.535 um, NSDM over the nMOS row, PSDM over the pMOS row up to 3.560 um and
-NSDM over the n-tap. Outside these template parts every shape keeps half its
-own spacing rule from the slice boundary, so a slice is clean next to any other
-slice and not only next to a copy of itself. The p-tap row sits half the tap
-spacing above the edge for the same reason, because two bits that share a VSS
-rail face their taps across it.
+A track is li at least li.1 high with its poly contact cut centred in it, and
+it keeps li.3 from the li over the row contacts. The implants are bands across
+the whole slice width: PSDM over the p-tap up to 0.535 um, NSDM over the nMOS
+row, PSDM over the pMOS row up to 3.560 um and NSDM over the n-tap. The NPC is
+one stripe across the whole width over every track, so the stripes of abutting
+slices join and no poly contact sets the slice width. Outside these template
+parts every shape keeps half its own spacing rule from the slice boundary, so a
+slice is clean next to any other slice and not only next to a copy of itself.
+The p-tap row sits half the tap spacing above the edge for the same reason,
+because two bits that share a VSS rail face their taps across it.
+
+The rail width must hold the mcon row with its met1.4 enclosure (0.23 um) and
+keep li.3 from the li over the nMOS and pMOS contacts (0.53 um with these
+rows). A template value outside these limits is refused with the key named.
+
+Template
+--------
+
+Every key of a template is either drawn as stated or refused by
+``load_template`` or the drawing library with the key named. Unknown keys are
+refused too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Drawn
+     - Refused
+   * - ``bit_direction``
+     - ``y``
+     - ``x`` until the pitch fitter rotates slices (``chmig:template:bit_direction_x``)
+   * - ``power_clock.layer``
+     - ``met2``, or ``met3`` with a met2 pad, via2 and a met3 pad at each tap
+     - any other layer
+   * - ``power_clock.width_um``
+     - at least met2.1 (or met3.1), edges on the 5 nm grid
+     - narrower, or edges off the grid
+   * - ``power_clock.offset_um``
+     - the track at least half of met2.2 (or met3.2) inside the left edge, and
+       the slice widened to hold it on the right
+     - nearer the edge, or too near for the slice's latch source to sit under it
+   * - ``rails.layer``, ``rails.vss``, ``rails.vdd``
+     - ``met1``, ``bottom``, ``top``
+     - any other value
+   * - ``rails.width_um``
+     - between the limits above
+     - outside them
+   * - ``routing.met2_pitch_um``, ``routing.met2_offset_um``
+     - offset half the pitch, so that a mirrored slice keeps its tracks
+     - any other offset
+   * - ``slice.width_grid_um``
+     - a multiple of the met2 pitch
+     - any other value
 
 Pins
 ----
@@ -77,10 +127,12 @@ Pins
      - Place
    * - inputs (A, A_N, B, B_N)
      - li1
-     - the poly contact of the input gate, on a routing track
+     - the poly contact of the input gate on a routing track, stretched along
+       the track to hold an mcon on a met2 track
    * - outputs (Y, Y_N)
      - met1
-     - a column joining the nMOS and pMOS drains
+     - a column joining the nMOS and pMOS drains, widened where needed to hold
+       a via1 on a met2 track
    * - PC
      - met2
      - a track through the whole pitch at the template offset (1.16 um,
@@ -89,16 +141,27 @@ Pins
      - met1
      - the rails
 
+The met2 tracks lie at 0.23 um plus multiples of 0.46 um from the slice's left
+edge. Every signal pin offers a via1 landing centred on one of them: the cut
+lies on the pin (for an li1 pin, an mcon under it does), the router's met1 and
+met2 pads keep met1.2 and met2.2 from every other shape and half of each from
+the boundary, and no pin lies under the PC track. ``chmig pins`` finds that
+landing from the written GDS for every slice.
+
 The n-well is tied to VDD, never to PC, so no junction is forward-biased while
-PC swings. Nets inside the slice use li for the routing tracks and met1 for
-the output columns. PC reaches each source through an mcon, a met1 pad and a
-via1 under a met2 stub from the track.
+PC swings. The pMOS latch source on PC sits directly under the PC track, where
+an mcon, a met1 pad and a via1 join it to the track, so a slice draws no met2
+besides the track. In ``pfal_and2`` a met1 column under the track carries PC
+down to the nMOS row, a met1 strap along that row reaches the source of the
+series tree, and an li track reaches the B_N source at the left end. The Y
+column starts at track 0, fed from its drain by li, so that the strap passes
+under it.
 
 Slices at the source template
 -----------------------------
 
 Widths and areas are from ``make layouts`` and ``signoff run
-signoff/slices.toml`` on the commit that added this page.
+signoff/slices.toml`` on the commit that changed this table.
 
 .. list-table::
    :header-rows: 1
@@ -107,28 +170,50 @@ signoff/slices.toml`` on the commit that added this page.
      - Devices
      - Width (um)
      - Area (um2)
+     - Tracks used
    * - ``buf__source``
      - 2 pfet 0.42/0.15, 4 nfet 0.36/0.15
-     - 2.76
-     - 11.426
+     - 2.30
+     - 9.522
+     - 0 to 2
    * - ``pfal_and2__source``
      - 2 pfet 0.42/0.15, 6 nfet 0.36/0.15
      - 3.22
      - 13.331
+     - 0 to 3
 
 pfets are drawn at the plain transistor width (0.42 um), so no retarget grows
 them. nfets are at the standard-cell minimum (0.36 um), which a slice leaving
-``areaid.standardc`` must raise to 0.42 um.
+``areaid.standardc`` must raise to 0.42 um. ``pfal_and2`` needs all four
+tracks, so its least pitch under ``min_sc`` is 3.81 um (3.47 um for the three
+tracks of ``buf``).
 
 Stacks
 ------
 
 ``chmig stack layout`` tiles the slices that the template's ``[stacks]`` table
 lists, bit 0 at the bottom and every odd bit mirrored, so that bits 0 and 1
-share a VDD rail and bits 1 and 2 a VSS rail. Port labels are repeated in the
-stack's top cell with the bit number appended to signal names (``A_N2``).
-``chmig stack netlist`` writes the stack's netlist from the slices' schematic
-netlists, never from a layout. The rail pieces of a stack are separate, so VDD
-and VSS are joined ports in sign-off and have one LEF ``PORT`` per piece.
-``mixed__source`` (pfal_and2, buf, pfal_and2, buf) is signed off in
-``signoff/stacks.toml`` to show that different slices abut cleanly.
+share a VDD rail and bits 1 and 2 a VSS rail. Every bit is filled to the width
+of the widest slice: a narrower bit gets a filler (rails, taps, n-well and
+implants, no device and no PC track) on its far side, so a stack is a full
+rectangle with no notch in its well and can sit beside another. Port labels are
+repeated in the stack's top cell with the bit number appended to signal names
+(``A_N2``). ``chmig stack netlist`` writes the stack's netlist from the slices'
+schematic netlists, never from a layout. The rail pieces of a stack are
+separate, so VDD and VSS are joined ports in sign-off and have one LEF
+``PORT`` per piece. ``mixed__source`` (pfal_and2, buf, pfal_and2, buf) is
+signed off in ``signoff/stacks.toml``.
+
+Abutment array
+--------------
+
+``abut__source`` is signed off in ``signoff/stacks.toml`` so that every
+side-by-side junction of the template stays clean as slices are added. It is a
+row of 4-bit columns. The first columns each hold one slice in every bit, plain
+or mirrored in x, in a de Bruijn order over the pairs (slice, mirror), so every
+ordered pair of slices meets in every combination of mirrors. Each stack of the
+template follows twice plain and once mirrored, so two mixed stacks sit side by
+side in both ways. With buf and pfal_and2 the array has 20 columns and 80
+slices (56.12 um by 16.56 um). Signal ports carry the column and the bit
+(``c3_A_N2``), and PC, VDD and VSS are joined ports labelled on every piece.
+Its LEF is built for sign-off in ``build/lef/arrays/`` and is not committed.

@@ -4,7 +4,7 @@ import sys
 COMMANDS = {
     "rules": ("chmig.rules.reader", "read the kit's Magic tech file into rule tables"),
     "lef": ("chmig.writers.lef", "write a LEF macro from a slice GDS"),
-    "stack": ("chmig.writers.stack", "tile slices into a 4-bit stack, or write its netlist"),
+    "stack": ("chmig.writers.stack", "tile slices into a 4-bit stack or the abutment array, or write their netlists"),
     "pins": ("chmig.checks.pins", "find a via1 landing on the met2 grid for every signal pin"),
 }
 

@@ -3,7 +3,7 @@
 On a fresh machine, from the root of a clone:
 
     make          # rule tables, slice layouts, schematic netlists and LEF on the default templates
-    make check    # unit tests, then signoff run on everything just built
+    make check    # unit tests, pin access, then signoff run on everything just built
 
 The project needs `signoff`, the sign-off command installed on the machine, and a library is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure stands on the pending list (`signoff/pending`) and is not a sign-off.
 
@@ -29,7 +29,8 @@ chmig retargets pitch-matched adiabatic datapath slices on SKY130 (2N-2N2P, PFAL
 | `make schematics` | `build/schematic/SLICE__TEMPLATE.spice`, netlisted by xschem from `schematics/SLICE.sch` and sized by `schematics/size.py` |
 | `make lef` | `build/lef/SLICE__TEMPLATE.lef` |
 | `make test` | pytest over `tests/` |
-| `make stacks` | `build/gds/STACK__TEMPLATE.gds`, its netlist and LEF, from the template's `[stacks]` table |
+| `make pins` | `chmig pins` on every slice: a via1 landing on the template's met2 grid for each signal pin |
+| `make stacks` | `build/gds/STACK__TEMPLATE.gds`, its netlist and LEF, for each stack of the template's `[stacks]` table, and the abutment array `abut__TEMPLATE` |
 | `make signoff` | `signoff run` on `signoff/slices.toml` and `signoff/stacks.toml`, then the pending list |
 
 Cell names carry the template (`pfal_and2__source`). The committed LEF views in `lef/` are compared with the rebuilt ones by `signoff`.
