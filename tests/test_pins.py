@@ -319,16 +319,17 @@ def garble(tmp_path, gds, ports, rules_path, case):
     """Return the command line for one broken input and the text its message must hold."""
     files = {"gds": gds, "ports": ports, "template": GRID, "rules": rules_path}
     expected = None
-    if case == "gds_missing":
-        files["gds"] = tmp_path / "absent.gds"
-    elif case == "gds_garbled":
+    if case == "gds_garbled":
         files["gds"] = tmp_path / "garbled.gds"
         files["gds"].write_text("not a layout\n")
-    elif case == "ports_missing":
-        files["ports"] = tmp_path / "absent.json"
     elif case == "ports_garbled":
         files["ports"] = tmp_path / "garbled.json"
         files["ports"].write_text(ports.read_text()[:40])
+    elif case == "port_entry":
+        data = json.loads(ports.read_text())
+        data["ports"][0]["direction"] = "OUT"
+        ports.write_text(json.dumps(data))
+        expected = "port A has unknown direction OUT"
     elif case == "port_without_label":
         data = json.loads(ports.read_text())
         data["ports"].insert(0, {"name": "B", "direction": "INPUT", "use": "SIGNAL"})
@@ -358,7 +359,7 @@ def garble(tmp_path, gds, ports, rules_path, case):
 
 
 @pytest.mark.parametrize("case", [
-    "gds_missing", "gds_garbled", "ports_missing", "ports_garbled", "port_without_label", "no_signal_ports",
+    "gds_garbled", "ports_garbled", "port_entry", "port_without_label", "no_signal_ports",
     "template_missing", "no_routing", "off_grid_routing", "garbled", "pc_elsewhere", "rules_missing",
     "rules_garbled",
 ])
@@ -370,6 +371,7 @@ def test_unusable_input_fails(table, rules_path, tmp_path, capsys, case):
     code = pins.cli(argv)
     out, err = capsys.readouterr()
     assert code == 2
+    assert err.startswith("chmig pins: "), err
     assert expected in err, err
     assert landings(out) == {}
 

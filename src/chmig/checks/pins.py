@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -8,8 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from chmig.rules.table import RuleError, RuleTable
-
-GRID_NM = 5
+from chmig.slicefile import GRID_NM, PortLabels, SliceFileError, load_layout, load_port_file, um
 
 # pin metal, its drawing layer and the layers a port label may sit on
 PIN_METALS = (
@@ -17,17 +15,10 @@ PIN_METALS = (
     ("met1", "MET1", ("MET1TXT", "MET1PIN", "MET1")),
 )
 PC_LAYERS = {"met2": "MET2", "met3": "MET3"}
-USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
 
 
-class PinError(Exception):
+class PinError(SliceFileError):
     pass
-
-
-def um(nanometres):
-    sign = "-" if nanometres < 0 else ""
-    whole, fraction = divmod(abs(nanometres), 1000)
-    return f"{sign}{whole}.{fraction:03d}"
 
 
 def snap_up_half(doubled):
@@ -99,78 +90,6 @@ def load_template(path):
 
 
 @dataclass
-class Port:
-    name: str
-    direction: str
-    use: str
-
-
-@dataclass
-class PortFile:
-    cell: str
-    boundary_nm: tuple
-    ports: list
-    template: str = None
-    rule_set: str = None
-
-
-def load_port_file(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PinError(f"{path}: no port file")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise PinError(f"{path}: port file is not valid JSON: {error}") from None
-    if not isinstance(data, dict):
-        raise PinError(f"{path}: port file is not a JSON object")
-
-    cell = data.get("cell")
-    if not isinstance(cell, str) or not cell:
-        raise PinError(f"{path}: port file has no cell name")
-    boundary = data.get("boundary_nm")
-    if not (isinstance(boundary, list) and len(boundary) == 4
-            and all(isinstance(value, int) and not isinstance(value, bool) for value in boundary)):
-        raise PinError(f"{path}: boundary_nm must be four integers [x0, y0, x1, y1]")
-    for key in ("template", "rule_set"):
-        if key in data and not isinstance(data[key], str):
-            raise PinError(f"{path}: {key} must be a name")
-
-    entries = data.get("ports")
-    if not isinstance(entries, list) or not entries:
-        raise PinError(f"{path}: port file lists no ports")
-    ports, seen = [], set()
-    for number, entry in enumerate(entries, 1):
-        if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str)
-                                                  for key in ("name", "direction", "use")):
-            raise PinError(f"{path}: port {number} needs string name, direction and use")
-        port = Port(entry["name"], entry["direction"].upper(), entry["use"].upper())
-        if not port.name or port.name in seen:
-            raise PinError(f"{path}: port {number} has an empty or repeated name '{port.name}'")
-        if port.use not in USES:
-            raise PinError(f"{path}: port {port.name} has unknown use {entry['use']}")
-        seen.add(port.name)
-        ports.append(port)
-    return PortFile(cell, tuple(boundary), ports, data.get("template"), data.get("rule_set"))
-
-
-def load_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PinError(f"{path}: no GDS")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PinError(f"{path}: cannot read the GDS: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise PinError(f"{path}: expected one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
-
-
-@dataclass
 class Limits:
     """Rule values in nm, each looked up by rule name and layer types."""
 
@@ -214,12 +133,6 @@ class Pad:
 
 
 @dataclass
-class Piece:
-    metal: str
-    region: kdb.Region
-
-
-@dataclass
 class Verdict:
     port: str
     landing: tuple = None
@@ -247,15 +160,8 @@ class Check:
             raise PinError(f"{source}: top cell {top.name} differs from cell {port_file.cell} in the port file")
 
         # labels are read before flattening, because only top-cell labels are ports
-        self.labels = {}
-        for metal, _, keys in PIN_METALS:
-            for key in keys:
-                index = layout.find_layer(kdb.LayerInfo(*table.layer(key)))
-                if index is None:
-                    continue
-                for shape in top.shapes(index).each(kdb.Shapes.STexts):
-                    point = kdb.Point(shape.text.x, shape.text.y)
-                    self.labels.setdefault(shape.text_string, []).append((metal, key, point))
+        layers = [(metal, key, table.layer(key)) for metal, _, keys in PIN_METALS for key in keys]
+        self.labels = PortLabels(layout, top, layers, source, self.at)
 
         layout = layout.dup()
         top = layout.cell(top.cell_index())
@@ -312,11 +218,10 @@ class Check:
                 points += list(polygon.each_point_hole(hole))
             for point in points:
                 if point.x % self.step or point.y % self.step:
-                    raise PinError(f"{self.source}: {key} vertex {self.at(point.x, point.y)} um is off the "
-                                   f"{GRID_NM} nm grid")
+                    raise PinError(f"{self.source}: {key} vertex {self.at(point)} is off the {GRID_NM} nm grid")
 
-    def at(self, x, y):
-        return f"({um(x // self.scale)}, {um(y // self.scale)})"
+    def at(self, point):
+        return f"({um(point.x // self.scale)}, {um(point.y // self.scale)}) um"
 
     # Each limit below is snapped up to the grid first, which is exact because every edge and every
     # candidate centre is on the grid. Regions are then sized short of the limit by the slack, so a
@@ -365,23 +270,8 @@ class Check:
 
     # pins
 
-    def pieces(self, port):
-        found = self.labels.get(port.name)
-        if not found:
-            raise PinError(f"{self.source}: port {port.name} has no label on li1 or met1 in the top cell")
-        pieces = []
-        for metal, key, point in found:
-            marker = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            region = self.metal[metal].interacting(marker)
-            if region.is_empty():
-                raise PinError(f"{self.source}: label {port.name} on {key} at {self.at(point.x, point.y)} um "
-                               f"has no drawn {metal} under it")
-            if not any(metal == known.metal and (region ^ known.region).is_empty() for known in pieces):
-                pieces.append(Piece(metal, region))
-        return pieces
-
     def judge(self, port):
-        pieces = self.pieces(port)
+        pieces = self.labels.pieces(port.name, self.metal)
         verdict = Verdict(port.name)
 
         under = [piece for piece in pieces if not (piece.region & kdb.Region(self.pc_box)).is_empty()]
@@ -492,7 +382,7 @@ def cli(argv):
 
     try:
         verdicts = check_pins(args.gds, args.ports, args.template, args.rules)
-    except PinError as error:
+    except SliceFileError as error:
         print(f"chmig pins: {error}", file=sys.stderr)
         return 2
 

@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import sys
 import tempfile
@@ -8,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-GRID_NM = 5
+from chmig.slicefile import (GRID_NM, Port, PortLabels, SliceFileError, load_layout, load_port_file,
+                             read_json, um)
 
 # lef name, then layer map keys for drawing, text and pin purposes
 METALS = (
@@ -22,28 +22,9 @@ BOUNDARY_KEY = "BOUND"
 DIFF_KEY, TAP_KEY, POLY_KEY, CONTACT_KEY = "DIFF", "TAP", "POLY", "CONT"
 ANTENNA_USES = ("SIGNAL", "CLOCK")
 
-DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
-USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
-FIXED_USES = {"PC": "CLOCK", "VDD": "POWER", "VSS": "GROUND"}
 
-
-class LefError(Exception):
+class LefError(SliceFileError):
     pass
-
-
-@dataclass
-class Port:
-    name: str
-    direction: str
-    use: str
-
-
-@dataclass
-class PortFile:
-    cell: str
-    boundary_nm: tuple
-    ports: list
-    joined: tuple = ()
 
 
 @dataclass
@@ -65,16 +46,6 @@ class Macro:
 
 # inputs
 
-def read_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: no {what}")
-    try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LefError(f"{path}: {what} is not valid JSON: {error}") from None
-
-
 def load_layer_map(path):
     data = read_json(path, "layer map")
     if not isinstance(data, dict):
@@ -92,70 +63,6 @@ def load_layer_map(path):
             raise LefError(f"{path}: layer map entry {key} has no [layer, datatype] under 'calma'")
         layers[key] = tuple(calma)
     return layers
-
-
-def load_port_file(path):
-    data = read_json(path, "port file")
-    if not isinstance(data, dict):
-        raise LefError(f"{path}: port file is not a JSON object")
-
-    cell = data.get("cell")
-    if not isinstance(cell, str) or not cell:
-        raise LefError(f"{path}: port file has no cell name")
-
-    boundary = data.get("boundary_nm")
-    if not (isinstance(boundary, list) and len(boundary) == 4
-            and all(isinstance(value, int) for value in boundary)):
-        raise LefError(f"{path}: boundary_nm must be four integers [x0, y0, x1, y1]")
-    for value in boundary:
-        if value % GRID_NM:
-            raise LefError(f"{path}: boundary_nm {boundary} is off the {GRID_NM} nm grid")
-    if boundary[0] >= boundary[2] or boundary[1] >= boundary[3]:
-        raise LefError(f"{path}: boundary_nm {boundary} is empty")
-
-    entries = data.get("ports")
-    if not isinstance(entries, list) or not entries:
-        raise LefError(f"{path}: port file lists no ports")
-    ports = []
-    seen = set()
-    for number, entry in enumerate(entries, 1):
-        if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str)
-                                                  for key in ("name", "direction", "use")):
-            raise LefError(f"{path}: port {number} needs string name, direction and use")
-        port = Port(entry["name"], entry["direction"].upper(), entry["use"].upper())
-        if not port.name or any(character.isspace() for character in port.name):
-            raise LefError(f"{path}: port {number} has an unusable name '{port.name}'")
-        if port.name in seen:
-            raise LefError(f"{path}: port {port.name} is listed twice")
-        if port.direction not in DIRECTIONS:
-            raise LefError(f"{path}: port {port.name} has unknown direction {entry['direction']}")
-        if port.use not in USES:
-            raise LefError(f"{path}: port {port.name} has unknown use {entry['use']}")
-        if port.name in FIXED_USES and port.use != FIXED_USES[port.name]:
-            raise LefError(f"{path}: port {port.name} must have use {FIXED_USES[port.name]}, not {port.use}")
-        seen.add(port.name)
-        ports.append(port)
-
-    joined = data.get("joined", [])
-    if not isinstance(joined, list) or not all(isinstance(name, str) and name in seen for name in joined):
-        raise LefError(f"{path}: joined must list ports of the file")
-    return PortFile(cell, tuple(boundary), ports, tuple(joined))
-
-
-def load_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: no GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path}: cannot read the GDS: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise LefError(f"{path}: expected one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
 
 
 # geometry
@@ -197,19 +104,6 @@ def rectangles(region, grid, lef_name):
 
 def find_layer(layout, calma):
     return layout.find_layer(db.LayerInfo(*calma))
-
-
-def top_labels(layout, top, layer_map):
-    labels = {}
-    for lef_name, drawing, text, pin in METALS:
-        for key in (drawing, text, pin):
-            index = find_layer(layout, layer_map[key])
-            if index is None:
-                continue
-            for shape in top.shapes(index).each(db.Shapes.STexts):
-                point = db.Point(shape.text.x, shape.text.y)
-                labels.setdefault(shape.text_string, []).append((lef_name, key, point))
-    return labels
 
 
 def boundary_box(layout, top, layer_map, grid, ports_file, port_boundary):
@@ -284,11 +178,12 @@ class DeviceNets:
 
     def areas(self, pieces, source, port_name):
         nets = {}
-        for lef_name, piece in pieces:
-            point = next(piece.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()).bbox().center()
-            net = self.netlist.probe_net(self.metals[lef_name], point)
+        for piece in pieces:
+            trapezoids = piece.region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+            point = next(trapezoids.each()).bbox().center()
+            net = self.netlist.probe_net(self.metals[piece.metal], point)
             if net is None:
-                raise LefError(f"{source}: no net found under the {lef_name} of port {port_name}")
+                raise LefError(f"{source}: no net found under the {piece.metal} of port {port_name}")
             nets[net.cluster_id] = net
 
         gate = db.Region()
@@ -311,7 +206,8 @@ def build_macro(layout, top, port_file, layer_map, source="layout", ports_source
         raise LefError(f"{source}: boundary {list(boundary)} nm must start at the origin")
 
     # labels are read before flattening, because only top-cell labels are ports
-    labels = top_labels(layout, top, layer_map)
+    layers = [(lef_name, key, layer_map[key]) for lef_name, *keys in METALS for key in keys]
+    labels = PortLabels(layout, top, layers, source, grid.at)
     layout = layout.dup()
     top = layout.cell(top.cell_index())
     layout.flatten(top.cell_index(), -1, True)
@@ -331,28 +227,16 @@ def build_macro(layout, top, port_file, layer_map, source="layout", ports_source
     taken = {lef_name: db.Region() for lef_name in metal}
     owners = {}
     for port in port_file.ports:
-        found = labels.get(port.name)
-        if not found:
-            raise LefError(f"{source}: port {port.name} has no label on li1 to met3 in top cell {top.name}")
-
-        pieces = []
-        for lef_name, key, point in found:
-            marker = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            piece = metal[lef_name].interacting(marker)
-            if piece.is_empty():
-                raise LefError(f"{source}: label {port.name} on {key} at {grid.at(point)} "
-                               f"has no drawn {lef_name} under it")
-            if not any(lef_name == other and (piece ^ known).is_empty() for other, known, _ in pieces):
-                pieces.append((lef_name, piece, point))
+        pieces = labels.pieces(port.name, metal)
 
         groups = [pieces]
         if len(pieces) > 1:
             if probe is None:
                 probe = NetProbe(layout, top, layer_map)
-            nets = [probe.net(lef_name, point) for lef_name, _, point in pieces]
+            nets = [probe.net(piece.metal, piece.point) for piece in pieces]
             if len(set(nets)) != 1 or None in nets:
                 if port.name not in port_file.joined or None in nets:
-                    where = ", ".join(f"{lef_name} {grid.at(point)}" for lef_name, _, point in pieces)
+                    where = ", ".join(f"{piece.metal} {grid.at(piece.point)}" for piece in pieces)
                     raise LefError(f"{source}: port {port.name} is labelled on shapes that are not connected: {where}")
 
                 # a joined port gets one PORT for each piece, and the level above connects them
@@ -360,29 +244,29 @@ def build_macro(layout, top, port_file, layer_map, source="layout", ports_source
                 for net, piece in zip(nets, pieces):
                     by_net.setdefault(net, []).append(piece)
                 groups = [by_net[net] for net in sorted(by_net, key=lambda net: min(
-                    (p[2].y, p[2].x) for p in by_net[net]))]
+                    (piece.point.y, piece.point.x) for piece in by_net[net]))]
 
         pin = Pin(port)
-        for lef_name, piece, _ in pieces:
-            for other, region in owners.get(lef_name, []):
-                if other != port.name and not (region & piece).is_empty():
-                    raise LefError(f"{source}: ports {other} and {port.name} label the same {lef_name} shape")
-            owners.setdefault(lef_name, []).append((port.name, piece))
-            taken[lef_name] += piece
+        for piece in pieces:
+            for other, region in owners.get(piece.metal, []):
+                if other != port.name and not (region & piece.region).is_empty():
+                    raise LefError(f"{source}: ports {other} and {port.name} label the same {piece.metal} shape")
+            owners.setdefault(piece.metal, []).append((port.name, piece.region))
+            taken[piece.metal] += piece.region
         for number, group in enumerate(groups):
             rects = pin.rects if number == 0 else {}
             for lef_name, _, _, _ in METALS:
                 owned = db.Region()
-                for lef_other, piece, _ in group:
-                    if lef_other == lef_name:
-                        owned += piece
+                for piece in group:
+                    if piece.metal == lef_name:
+                        owned += piece.region
                 if not owned.is_empty():
                     rects[lef_name] = rectangles(owned.merged(), grid, lef_name)
             if number:
                 pin.more_ports.append(rects)
         pins.append(pin)
         if port.use in ANTENNA_USES:
-            signals.append((pin, [(lef_name, piece) for lef_name, piece, _ in pieces]))
+            signals.append((pin, pieces))
 
     # antenna areas of signal and clock pins
     if signals:
@@ -402,12 +286,6 @@ def build_macro(layout, top, port_file, layer_map, source="layout", ports_source
 
 
 # output
-
-def um(nanometres):
-    sign = "-" if nanometres < 0 else ""
-    whole, fraction = divmod(abs(nanometres), 1000)
-    return f"{sign}{whole}.{fraction:03d}"
-
 
 def rect_lines(rects, indent):
     return [f"{indent}RECT {um(x0)} {um(y0)} {um(x1)} {um(y1)} ;" for x0, y0, x1, y1 in rects]
@@ -494,7 +372,7 @@ def cli(argv):
 
     try:
         macro = write_lef(args.gds, args.ports, args.layermap, args.output)
-    except LefError as error:
+    except SliceFileError as error:
         print(f"chmig lef: {error}", file=sys.stderr)
         return 1
     print(f"chmig lef: wrote {args.output} ({macro.name}, {len(macro.pins)} pins)")
