@@ -27,10 +27,21 @@ TABLES := $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json $(BUILD)/rules/laye
 RULE_SOURCES := $(wildcard src/chmig/rules/*.py)
 DRAW_SOURCES := $(wildcard src/chmig/geometry/*.py)
 
-.PHONY: all venv rules layouts schematics lef stacks test pins signoff check pending clean fault-cell
-.DELETE_ON_ERROR:
+CORNERS := tt ss
+EXTRACTED := $(addprefix $(BUILD)/extracted/,$(addsuffix .spice,$(CELLS)))
+SAFE_RAMPS := $(addprefix $(BUILD)/char/,$(addsuffix /safe_ramp.json,$(CELLS)))
+CHARACTERISED := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(BUILD)/char/$(c)/$(k).json))
+LIBERTY := $(addprefix $(BUILD)/lib/chmig__,$(addsuffix .lib,$(CORNERS)))
+VERILOG := $(addprefix $(BUILD)/verilog/,$(addsuffix .v,$(CELLS)))
+# the model writers are left out, so that a change to them rewrites the views without simulating again
+BENCH_SOURCES := $(addprefix src/chmig/characterise/,arcs.py constraints.py logic.py models.py ramp.py run.py \
+  setup.py spice.py stimulus.py waveform.py) benches/characterise.toml
 
-all: rules layouts schematics lef stacks
+.PHONY: all venv rules layouts schematics lef stacks models test pins signoff check pending clean fault-cell
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: rules layouts schematics lef stacks models
 
 venv: $(VENV)/.stamp
 
@@ -90,6 +101,32 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layerm
 
 $(BUILD)/lef/arrays/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
+
+# extraction, characterisation and the model views
+models: $(LIBERTY) $(VERILOG)
+
+$(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/slices.toml
+	signoff extract signoff/slices.toml $(CELLS)
+
+slice_of = $(firstword $(subst __, ,$(1)))
+
+$(SAFE_RAMPS): $(BUILD)/char/%/safe_ramp.json: $(BUILD)/extracted/%.spice slices/$$(call slice_of,%).toml $(BENCH_SOURCES)
+	$(CHMIG) characterise safe-ramp --cell $* --logic slices/$(call slice_of,$*).toml --netlist $< \
+	  --config signoff/slices.toml --grid benches/characterise.toml --work $(BUILD)/char/$*/runs/ramp -o $@
+
+define corner_rule
+$(BUILD)/char/%/$(1).json: $(BUILD)/char/%/safe_ramp.json $(BUILD)/extracted/%.spice signoff/slices.toml $(BENCH_SOURCES)
+	$$(CHMIG) characterise corner --cell $$* --logic slices/$$(call slice_of,$$*).toml --netlist $(BUILD)/extracted/$$*.spice \
+	  --config signoff/slices.toml --grid benches/characterise.toml --corner $(1) --safe-ramp $$< \
+	  --work $(BUILD)/char/$$*/runs/$(1) -o $$@
+endef
+$(foreach k,$(CORNERS),$(eval $(call corner_rule,$(k))))
+
+$(LIBERTY): $(BUILD)/lib/chmig__%.lib: $(foreach c,$(CELLS),$(BUILD)/char/$(c)/%.json) $(LEFS) src/chmig/characterise/liberty.py
+	$(CHMIG) liberty $(foreach c,$(CELLS),$(BUILD)/char/$(c)/$*.json) --lef $(LEFS) -o $@
+
+$(VERILOG): $(BUILD)/verilog/%.v: $(BUILD)/char/%/tt.json src/chmig/characterise/liberty.py src/chmig/characterise/verilog.py
+	$(CHMIG) verilog $< -o $@
 
 # one cell's chain alone, for a planted fault; its earlier outputs go first
 fault-cell: $(VENV)/.stamp

@@ -36,6 +36,22 @@ N 460 -70 460 -50 {lab=Y_N}
 N 460 10 460 30 {lab=PC}
 N 400 -20 420 -20 {lab=B_N}
 N 460 -20 480 -20 {lab=VSS}
+N 660 -70 660 -50 {lab=Y}
+N 660 10 660 30 {lab=VSS}
+N 600 -20 620 -20 {lab=B_N}
+N 660 -20 680 -20 {lab=VSS}
+N 860 -70 860 -50 {lab=Y}
+N 860 10 860 30 {lab=VSS}
+N 800 -20 820 -20 {lab=A_N}
+N 860 -20 880 -20 {lab=VSS}
+N 660 110 660 130 {lab=Y_N}
+N 660 190 660 210 {lab=dmid}
+N 600 160 620 160 {lab=A}
+N 660 160 680 160 {lab=VSS}
+N 660 290 660 310 {lab=dmid}
+N 660 370 660 390 {lab=VSS}
+N 600 340 620 340 {lab=B}
+N 660 340 680 340 {lab=VSS}
 C {devices/ipin.sym} -300 -600 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -300 -570 0 0 {name=p2 lab=A_N}
 C {devices/ipin.sym} -300 -540 0 0 {name=p3 lab=B}
@@ -141,3 +157,51 @@ C {devices/lab_pin.sym} 460 -70 0 1 {name=l_MN6_d lab=Y_N}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l_MN6_s lab=PC}
 C {devices/lab_pin.sym} 400 -20 0 0 {name=l_MN6_g lab=B_N}
 C {devices/lab_pin.sym} 480 -20 0 1 {name=l_MN6_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -20 0 0 {name=MN7
+W=0.36
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 -70 0 1 {name=l_MN7_d lab=Y}
+C {devices/lab_pin.sym} 660 30 0 1 {name=l_MN7_s lab=VSS}
+C {devices/lab_pin.sym} 600 -20 0 0 {name=l_MN7_g lab=B_N}
+C {devices/lab_pin.sym} 680 -20 0 1 {name=l_MN7_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -20 0 0 {name=MN8
+W=0.36
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -70 0 1 {name=l_MN8_d lab=Y}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l_MN8_s lab=VSS}
+C {devices/lab_pin.sym} 800 -20 0 0 {name=l_MN8_g lab=A_N}
+C {devices/lab_pin.sym} 880 -20 0 1 {name=l_MN8_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 160 0 0 {name=MN9
+W=0.36
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 110 0 1 {name=l_MN9_d lab=Y_N}
+C {devices/lab_pin.sym} 660 210 0 1 {name=l_MN9_s lab=dmid}
+C {devices/lab_pin.sym} 600 160 0 0 {name=l_MN9_g lab=A}
+C {devices/lab_pin.sym} 680 160 0 1 {name=l_MN9_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 340 0 0 {name=MN10
+W=0.36
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 290 0 1 {name=l_MN10_d lab=dmid}
+C {devices/lab_pin.sym} 660 390 0 1 {name=l_MN10_s lab=VSS}
+C {devices/lab_pin.sym} 600 340 0 0 {name=l_MN10_g lab=B}
+C {devices/lab_pin.sym} 680 340 0 1 {name=l_MN10_b lab=VSS}

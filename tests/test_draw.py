@@ -17,7 +17,7 @@ from chmig.rules.table import RuleError, RuleTable
 CASES = ROOT / "tests" / "cases" / "draw"
 SOURCE = ROOT / "templates" / "source.toml"
 SLICES = ("buf", "pfal_and2")
-TRACKS = {"buf": 3, "pfal_and2": 4}
+TRACKS = {"buf": 3, "pfal_and2": 5}
 
 # area rule and width rule of each layer that Drawing.write checks
 AREA = {"MET1": (("met1.6", "m1"), ("met1.1", "m1")), "LI": (("li.6", "li"), ("li.1", "li"))}

@@ -32,6 +32,10 @@ PFAL_AND2 = {
     "XMN4": ("Y", "B", "mid", "VSS", "sky130_fd_pr__nfet_01v8"),
     "XMN5": ("Y_N", "A_N", "PC", "VSS", "sky130_fd_pr__nfet_01v8"),
     "XMN6": ("Y_N", "B_N", "PC", "VSS", "sky130_fd_pr__nfet_01v8"),
+    "XMN7": ("Y", "B_N", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"),
+    "XMN8": ("Y", "A_N", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"),
+    "XMN9": ("Y_N", "A", "dmid", "VSS", "sky130_fd_pr__nfet_01v8"),
+    "XMN10": ("dmid", "B", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"),
 }
 SLICES = {
     "buf": ("A A_N Y Y_N PC VDD VSS", BUF),
@@ -245,7 +249,7 @@ def test_xschem_netlists_slow(tmp_path):
         assert subckts == [[".subckt", slice_name, *ports.split()]]
         found = {match[1]: (match[2], match[3], match[4], match[5], match[6]) for match in DEVICE.finditer(text)}
         assert found == devices
-        assert len(found) == {"buf": 6, "pfal_and2": 8}[slice_name]
+        assert len(found) == {"buf": 6, "pfal_and2": 12}[slice_name]
         instances = [line for line in text.splitlines() if line[:1].upper() in ("X", "M")]
         assert len(instances) == len(devices)
 

@@ -288,7 +288,7 @@ def test_npc_is_one_stripe_across_the_slice(tables, template, tmp_path, name):
     assert npc.interacting(cell.region("CONT").interacting(cell.region("DIFF"))).is_empty()
 
 
-@pytest.mark.parametrize("name, width", [("buf", 2300), ("pfal_and2", 3220)])
+@pytest.mark.parametrize("name, width", [("buf", 2300), ("pfal_and2", 5060)])
 def test_slice_widths(tables, template, name, width):
     assert slice_script(name).draw(tables["min_sc"], template).width == width
 

@@ -6,6 +6,9 @@ COMMANDS = {
     "lef": ("chmig.writers.lef", "write a LEF macro from a slice GDS"),
     "stack": ("chmig.writers.stack", "tile slices into a 4-bit stack or the abutment array, or write their netlists"),
     "pins": ("chmig.checks.pins", "find a via1 landing on the met2 grid for every signal pin"),
+    "characterise": ("chmig.characterise.run", "measure a slice's safe ramp, or its arcs and constraints at a corner"),
+    "liberty": ("chmig.characterise.liberty", "write one corner's Liberty library from the characterisation"),
+    "verilog": ("chmig.characterise.verilog", "write a slice's Verilog model from the characterisation"),
 }
 
 

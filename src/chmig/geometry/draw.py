@@ -544,6 +544,33 @@ class Slice(Drawing):
         self.poly_contacts += 1
         return {"x": x_contact, "y": y_cut, "li": li}
 
+    def poly_bridge(self, x_gates, track, x_contact):
+        """One poly contact on a track that serves several gates of one input, joined by a
+        pad of contact height spanning them."""
+        r = self.rules
+        y0, y1 = self.row.track(track)
+        y_cut = (y0 + y1) // 2
+        cut0, cut1 = y_cut - r.licon // 2, y_cut + r.licon // 2
+        pad_y0, pad_y1 = cut0 - r.poly_licon_end, cut1 + r.poly_licon_end
+        for x_gate in x_gates:
+            self.gate_poly(x_gate, self.row.ndiff[1], pad_y1)
+        left = min(min(x_gates) - r.gate_length // 2, x_contact - r.licon // 2 - r.poly_licon)
+        right = max(max(x_gates) + r.gate_length // 2, x_contact + r.licon // 2 + r.poly_licon)
+        self.box("POLY", left, pad_y0, right, pad_y1)
+        self.box("CONT", x_contact - r.licon // 2, cut0, x_contact + r.licon // 2, cut1)
+        li = self.box("LI", x_contact - r.licon // 2 - r.li_licon_end, y0, x_contact + r.licon // 2 + r.li_licon_end, y1)
+        self.poly_contacts += 1
+        return {"x": x_contact, "y": y_cut, "li": li, "pad_top": pad_y1}
+
+    def poly_strap(self, x_gates, y_bottom):
+        """Gates of one input joined by a poly strap of gate width above the channel."""
+        r = self.rules
+        top = y_bottom + r.poly_width
+        for x_gate in x_gates:
+            self.gate_poly(x_gate, self.row.ndiff[1], top)
+        self.box("POLY", min(x_gates) - r.gate_length // 2, y_bottom, max(x_gates) + r.gate_length // 2, top)
+        return top
+
     def li_track(self, track, x0, x1):
         r = self.rules
         y0, y1 = self.row.track(track)
@@ -616,6 +643,28 @@ class Slice(Drawing):
         if box != (x0, y0, x1, y1):
             self.box("LI", *box)
         self.pin_label("LI", net, box)
+        return box
+
+    def met1_input_pin(self, net, track, met2_track, x_from):
+        """Pin on a met1 pad over an mcon on a routing track's li, centred on a met2 track,
+        with the track's li carried on from x_from.
+
+        Used where the input's li runs under the power-clock track, which no pin may do.
+        """
+        r = self.rules
+        x = self.met2_track(met2_track)
+        y = self.track_y(track)
+        y0, y1 = self.row.track(track)
+        half = max(r.mcon, r.li_width) // 2
+        self.box("LI", min(x_from, x - half), y0, max(x_from, x + half), y1)
+        self.mcon(x, y)
+        half_y = r.mcon // 2 + r.m1_mcon
+        half_x = max(r.mcon // 2 + r.m1_mcon_end, r.via1 // 2 + r.m1_via1)
+        while (2 * half_x) * (2 * half_y) < r.m1_area:
+            half_x += GRID
+        box = (x - half_x, y - half_y, x + half_x, y + half_y)
+        self.box("MET1", *box)
+        self.pin_label("MET1", net, box)
         return box
 
     # power clock
