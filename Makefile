@@ -103,7 +103,9 @@ $(BUILD)/lef/arrays/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
 
 # extraction, characterisation and the model views
-models: $(LIBERTY) $(VERILOG)
+REPORT := $(BUILD)/reports/characterisation.md
+
+models: $(LIBERTY) $(VERILOG) $(REPORT)
 
 $(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/slices.toml
 	signoff extract signoff/slices.toml $(CELLS)
@@ -127,6 +129,9 @@ $(LIBERTY): $(BUILD)/lib/chmig__%.lib: $(foreach c,$(CELLS),$(BUILD)/char/$(c)/%
 
 $(VERILOG): $(BUILD)/verilog/%.v: $(BUILD)/char/%/tt.json src/chmig/characterise/liberty.py src/chmig/characterise/verilog.py
 	$(CHMIG) verilog $< -o $@
+
+$(REPORT): $(SAFE_RAMPS) $(CHARACTERISED) src/chmig/characterise/report.py src/chmig/characterise/liberty.py
+	$(CHMIG) report --safe-ramp $(SAFE_RAMPS) --corners $(CHARACTERISED) -o $@
 
 # one cell's chain alone, for a planted fault; its earlier outputs go first
 fault-cell: $(VENV)/.stamp

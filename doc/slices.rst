@@ -14,7 +14,7 @@ of the template's rule set.
 Row structure
 -------------
 
-The rows below are those of the ``source`` template (pitch 4.14 um, table
+The rows below are those of the ``source`` template (pitch 4.60 um, table
 ``min_sc``), as ``Row`` computes them from ``build/rules/min_sc.json`` for
 ``make layouts``. Heights are in um from the bottom of the slice.
 
@@ -37,35 +37,35 @@ The rows below are those of the ``source`` template (pitch 4.14 um, table
      - 0.685
      - 1.045
      - poly.6 above the tap, standard-cell transistor width
-   * - routing tracks 0 to 3 (li, poly contacts)
+   * - routing tracks 0 to 5 (li, poly contacts)
      - 1.235
-     - 2.425
+     - 3.105
      - licon.14 above the nMOS row, li.1 high, li.3 apart
    * - NPC stripe
      - 1.135
-     - 2.525
+     - 3.205
      - every track's poly contact cut grown by 0.1 um
    * - n-well
-     - 2.810
-     - 4.140
+     - 3.270
+     - 4.600
      - diff/tap.8 below the pMOS row
    * - pMOS row
-     - 2.990
-     - 3.410
+     - 3.450
+     - 3.870
      - plain transistor width, poly.6 below the n-tap
    * - n-tap row
-     - 3.710
-     - 3.960
+     - 4.170
+     - 4.420
      - diff/tap.10 from the edge
    * - VDD rail (n-well bias)
-     - 3.660
-     - 4.140
+     - 4.120
+     - 4.600
      - template ``rails.width_um``
 
 A track is li at least li.1 high with its poly contact cut centred in it, and
 it keeps li.3 from the li over the row contacts. The implants are bands across
 the whole slice width: PSDM over the p-tap up to 0.535 um, NSDM over the nMOS
-row, PSDM over the pMOS row up to 3.560 um and NSDM over the n-tap. The NPC is
+row, PSDM over the pMOS row up to 4.020 um and NSDM over the n-tap. The NPC is
 one stripe across the whole width over every track, so the stripes of abutting
 slices join and no poly contact sets the slice width. Outside these template
 parts every shape keeps half its own spacing rule from the slice boundary, so a
@@ -174,19 +174,41 @@ signoff/slices.toml`` on the commit that changed this table.
    * - ``buf__source``
      - 2 pfet 0.42/0.15, 4 nfet 0.36/0.15
      - 2.30
-     - 9.522
+     - 10.580
      - 0 to 2
    * - ``pfal_and2__source``
-     - 2 pfet 0.42/0.15, 6 nfet 0.36/0.15
-     - 3.22
-     - 13.331
-     - 0 to 3
+     - 2 pfet 0.42/0.15, 10 nfet 0.36/0.15
+     - 5.06
+     - 23.276
+     - 0 to 4
 
 pfets are drawn at the plain transistor width (0.42 um), so no retarget grows
 them. nfets are at the standard-cell minimum (0.36 um), which a slice leaving
-``areaid.standardc`` must raise to 0.42 um. ``pfal_and2`` needs all four
-tracks, so its least pitch under ``min_sc`` is 3.81 um (3.47 um for the three
-tracks of ``buf``).
+``areaid.standardc`` must raise to 0.42 um. ``pfal_and2`` needs five tracks,
+so its least pitch under ``min_sc`` is 4.15 um (3.47 um for the three tracks
+of ``buf``).
+
+PFAL discharge network
+----------------------
+
+A PFAL rail that was high falls with PC only to about the pMOS threshold and
+then floats through the wait. When the next pattern asks for the other rail,
+nothing in a plain PFAL gate discharges it, and it can win the latch race. On
+the extracted eight-device AND2 this needed quarters of 9 ns at ss and 100 C,
+and no quarter up to 102 ns settled right at ss and -40 C. Every PFAL slice
+therefore carries a discharge network: nMOS pull-downs from each rail to VSS,
+gated by the inputs of the other rail's function, as in 2N-2N2P. In
+``pfal_and2`` these are A_N and B_N in parallel from Y, and A and B in series
+from Y_N. During the wait the new inputs discharge the rail that must stay low,
+and the PFAL tree of the other rail holds it at PC. The shortest safe quarter
+is given in ``reports/characterisation.md``.
+
+The nMOS row of ``pfal_and2`` is, from the left: the B_N tree device with its
+PC source, the latch, the discharge pair of Y, the A.B tree, the A_N tree
+device and the discharge stack of Y_N. B_N crosses the latch on track 4, so its
+pin is a met1 pad right of the latch. The two A gates are joined by a poly
+bridge over the A_N gate between them, and the two B gates by a poly strap
+above that bridge.
 
 Stacks
 ------

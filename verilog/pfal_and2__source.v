@@ -10,8 +10,8 @@ module pfal_and2__source (A, A_N, B, B_N, Y, Y_N, PC, VDD, VSS);
   // each rail takes its function as PC rises and is cleared while PC is low
   always @(PC) begin
     if (PC === 1'b1) begin
-      state_y <= A & B;
-      state_y_n <= A_N | B_N;
+      state_y <= (A & B);
+      state_y_n <= (A_N | B_N);
     end else begin
       state_y <= 1'b0;
       state_y_n <= 1'b0;

@@ -9,6 +9,7 @@ COMMANDS = {
     "characterise": ("chmig.characterise.run", "measure a slice's safe ramp, or its arcs and constraints at a corner"),
     "liberty": ("chmig.characterise.liberty", "write one corner's Liberty library from the characterisation"),
     "verilog": ("chmig.characterise.verilog", "write a slice's Verilog model from the characterisation"),
+    "report": ("chmig.characterise.report", "write the characterisation tables of the datasheet"),
 }
 
 

@@ -22,7 +22,8 @@ def settled_right(wave, logic, pattern, time, vdd):
     """Both outputs within 10% of the rail that the function gives, at one time."""
     for output, value in logic.evaluate(pattern).items():
         level = wave[f"v:{output}"].at(time)
-        if value and level < 0.9 * vdd or not value and level > 0.1 * vdd:
+        right = level >= 0.9 * vdd if value else level <= 0.1 * vdd
+        if not right:
             return False
     return True
 

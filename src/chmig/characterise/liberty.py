@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from chmig.characterise.logic import Expression, LogicError
+
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.MULTILINE)
 LIBRARY_NAME = "chmig"
 
@@ -84,6 +86,13 @@ def capacitance(data, pin):
     return math.sqrt(span["min"] * span["max"])
 
 
+def liberty_text(function):
+    try:
+        return Expression(function).written("!")
+    except LogicError as error:
+        raise LibertyError(str(error)) from None
+
+
 def ns(values):
     return ", ".join(f"{value * 1e9:.6f}" for value in values)
 
@@ -111,7 +120,7 @@ def cell_lines(data, area):
     for number, (output, function) in enumerate(sorted(data["outputs"].items())):
         state = "IQ" if number == 0 else "IQB"
         states[output] = state
-        lines.append(f'    ff ({state}, {state}N) {{ clocked_on : "PC" ; next_state : "{function}" ; '
+        lines.append(f'    ff ({state}, {state}N) {{ clocked_on : "PC" ; next_state : "{liberty_text(function)}" ; '
                      f'clear : "!PC" ; }}')
     for pin in data["inputs"]:
         lines += [f"    pin ({pin}) {{", "      direction : input ;", f"      capacitance : {capacitance(data, pin) * 1e12:.6f} ;",

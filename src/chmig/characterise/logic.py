@@ -51,14 +51,15 @@ class Expression:
             terms.append(lower())
         return terms[0] if len(terms) == 1 else (operator, terms)
 
+    # Liberty's order: inversion, then exclusive or, then and, then or
     def parse_or(self):
-        return self.parse_binary("|", self.parse_xor)
-
-    def parse_xor(self):
-        return self.parse_binary("^", self.parse_and)
+        return self.parse_binary("|", self.parse_and)
 
     def parse_and(self):
-        return self.parse_binary("&", self.parse_not)
+        return self.parse_binary("&", self.parse_xor)
+
+    def parse_xor(self):
+        return self.parse_binary("^", self.parse_not)
 
     def parse_not(self):
         kind, value = self.take()
@@ -72,6 +73,16 @@ class Expression:
         if kind in ("name", "constant"):
             return (kind, value)
         raise LogicError(f"function '{self.text}': unexpected {value!r}")
+
+    def written(self, invert="!", node=None):
+        """The function with every operation in parentheses, so that no reader's precedence matters."""
+        node = self.tree if node is None else node
+        kind, body = node
+        if kind in ("name", "constant"):
+            return str(body)
+        if kind == "!":
+            return f"{invert}{self.written(invert, body[0])}"
+        return "(" + f" {kind} ".join(self.written(invert, child) for child in body) + ")"
 
     def names(self, node=None):
         node = self.tree if node is None else node

@@ -64,6 +64,8 @@ def fet_lines(corner, pdk_root=None, kit="sky130A"):
         if FET_FILES.search(include.group(1)):
             lines.append(f".include {target}")
         elif include.group(1).startswith("corners/") and include.group(1).endswith(f"{corner}.spice"):
+            if not target.is_file():
+                raise ModelError(f"{path}:{number}: section '{corner}' includes a missing file {target}")
             for inner in target.read_text().splitlines():
                 found = INCLUDE.match(inner)
                 if found and FET_DEVICES.search(found.group(1)):

@@ -37,13 +37,18 @@ def grid(path):
 
 
 def slews_from(safe_quarter, last):
-    """Slew index: the safe ramp (as a 20-80% slew), the last slew and their geometric mean."""
-    first = round(0.6 * safe_quarter / (10e-12)) * 10e-12
-    first = max(first, 10e-12)
-    if first >= last:
-        raise ConfigError(f"the safe slew {first * 1e9:.3f} ns is not below the last slew {last * 1e9:.3f} ns")
-    middle = round(math.sqrt(first * last) / 10e-12) * 10e-12
-    return [first, middle, last]
+    """Slew index: the safe ramp (as a 20-80% slew), the last slew and their geometric mean,
+    each on a 10 ps grid and all three apart."""
+    grid_ps = 10
+    first = max(grid_ps, round(0.6 * safe_quarter * 1e12 / grid_ps) * grid_ps)
+    final = round(last * 1e12 / grid_ps) * grid_ps
+    if abs(final - last * 1e12) > 1e-6:
+        raise ConfigError(f"the last slew {last * 1e9:g} ns is not on the {grid_ps} ps grid")
+    middle = round(math.sqrt(first * final) / grid_ps) * grid_ps
+    if not first < middle < final:
+        raise ConfigError(f"the safe slew {first / 1000:.3f} ns leaves no room below the last slew "
+                          f"{final / 1000:.3f} ns for a middle point")
+    return [first * 1e-12, middle * 1e-12, last]
 
 
 # safe ramp

@@ -51,7 +51,7 @@ def waveforms(vectors, pins, step, vdd, ramps=None):
                 points[pin] = [(0.0, value * vdd)]
             elif (index, pin) in ramps:
                 ramp = ramps[(index, pin)]
-                if ramp <= 0 or time + 1.5 * ramp >= (index + 1) * step:
+                if ramp <= 0 or time + 1.5 * ramp >= (index + 1) * step - FAST_EDGE:
                     raise ValueError(f"a ramp of {ramp:.3e} s does not fit in a step of {step:.3e} s")
                 start, stop = time + ramp / 2, time + 1.5 * ramp
                 points[pin] += [(start, levels[pin] * vdd), (stop, value * vdd)]

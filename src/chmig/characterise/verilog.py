@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from chmig.characterise.liberty import LibertyError, arc_tables, constraint_table, load_results
+from chmig.characterise.logic import Expression, LogicError
 
 
 def middle(rows):
@@ -11,7 +12,10 @@ def middle(rows):
 
 
 def verilog_expression(text):
-    return text.replace("!", "~")
+    try:
+        return Expression(text).written("~")
+    except LogicError as error:
+        raise LibertyError(str(error)) from None
 
 
 def write_verilog(results, path):

@@ -1,3 +1,4 @@
+import math
 from bisect import bisect_left
 from pathlib import Path
 
@@ -59,6 +60,8 @@ def read_wrdata(path, names):
             numbers = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()}")
         # ngspice repeats a time point at a breakpoint; the later value stands
         if times and numbers[0] <= times[-1]:
             if numbers[0] < times[-1]:

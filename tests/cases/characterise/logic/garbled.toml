@@ -1,0 +1,4 @@
+pairs = [["A", "A_N"]
+
+[outputs]
+Y = "A"
