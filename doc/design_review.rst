@@ -64,9 +64,10 @@ First review
      - ``chmig min-pitch`` gives each slice's least pitch per table, and the
        template pitches follow from it. Tests retarget into the exact least
        pitch and 5 nm less.
-     - The source pitch (4.14 um) is an estimate stated in
-       ``templates/source.toml``. ``chmig min-pitch`` is not built yet
-       (``chmig:tool:min_pitch``).
+     - The source pitch (4.60 um, raised from 4.14 um so that
+       ``pfal_and2`` with its discharge network routes, see P10) is an
+       estimate stated in ``templates/source.toml``. ``chmig min-pitch`` is
+       not built yet (``chmig:tool:min_pitch``).
    * - R5
      - Names with several values (poly.8, licon.11, diff/tap.2) break a
        name-only cross-check, and a cut given a margin trips the deck's
@@ -85,8 +86,16 @@ First review
      - high
      - The safe PC ramp of each PFAL slice is measured at ss with the
        flip-after-residual pattern, stated as an operating limit and used for
-       ``step_ns`` and the first slew index point.
-     - Not built yet (``chmig:figure:safe_ramp``, models issue).
+       the first slew index point. On the extracted netlist the plain PFAL
+       failed at ss and -40 C for every quarter tried, so PFAL slices now
+       carry a discharge network (P10). The sign-off's logic check drives PC
+       in 83 ps whatever ``step_ns`` is, which the discharge network also
+       survives.
+     - ``chmig characterise safe-ramp`` and ``reports/characterisation.md``
+       (safe quarters of 0.57 to 1.13 ns for ``pfal_and2``);
+       ``tests/test_characterise.py`` keeps the case at half the safe quarter,
+       which fails. ``signoff run signoff/slices.toml`` passes logic and arcs
+       at tt and ss.
    * - R7
      - A single-mcon met1 pad compacted to its enclosures has 0.0667 um2,
        below met1.6 (0.083 um2), and the reader kept no area lines.
@@ -104,7 +113,11 @@ First review
      - Benches include only the FET files of the combined library, loop their
        points in one ngspice process per cell and corner, and keep grids to
        what the arcs check and the datasheet need.
-     - Not built yet (models issue, ``slices:logic``).
+     - ``chmig.characterise.models.fet_lines`` picks the FET files from the
+       corner's section; ``tests/test_characterise.py`` gives the same delay
+       to 0.1% with them and with the whole section. Three slews and three
+       loads per corner; ``make -j8 all`` took about three minutes from a
+       clean build on the commit that closed this row.
    * - R9
      - Bellman-Ford takes 1.1 s to find a positive cycle on 362 variables, so
        about 30 failed contact doublings a slice cost 22 minutes a library.
@@ -156,7 +169,10 @@ others wait for parts that are not built yet.
      - The limit is measured at the largest load of the Liberty index, at ss,
        sf and fs, hot and cold, and the worst ramp is stated with that load
        and used for ``step_ns`` and the slew index.
-     - Not built yet (``chmig:figure:safe_ramp``).
+     - ``benches/characterise.toml`` lists ss, sf and fs at 100 C and
+       -40 C with the sign-off corners, at the largest load of the index
+       (10 fF); the safe quarters are in ``reports/characterisation.md``. Each
+       corner's Liberty starts its slew index at that corner's safe quarter.
    * - S3
      - Shapes near the boundary that are legal against a copy of the slice
        (li 0.03 um from one edge and 0.14 um from the other) short or fail
@@ -192,7 +208,10 @@ others wait for parts that are not built yet.
      - Setup and hold are measured at the first, middle and last PC slew at
        every corner that has a Liberty file, and written as tables over PC
        slew.
-     - Not built yet (``chmig:figure:setup_hold``).
+     - Setup and hold are measured at every slew of the index at tt and ss
+       (``reports/characterisation.md``) and written as tables over PC slew;
+       ``tests/test_characterise.py`` simulates one of each again at the found
+       value and 30% short of it.
 
 Review of the first drawings
 ----------------------------
@@ -282,8 +301,9 @@ and the LEF writer run on a damaged GDS.
      - low
      - NPC is one stripe across the slice over every track.
      - ``tests/test_template.py`` checks the stripe and the widths (buf
-       2.30 um, pfal_and2 3.22 um), and ``signoff run`` the DRC of both and
-       of ``abut__source``.
+       2.30 um; pfal_and2 was 3.22 um and is 5.06 um with its discharge
+       network), and ``signoff run`` the DRC of both and of
+       ``abut__source``.
    * - P9
      - The template claimed that ``chmig min-pitch`` checks its pitch, and the
        README said that the stack list comes from the template while the

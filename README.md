@@ -2,7 +2,7 @@
 
 On a fresh machine, from the root of a clone:
 
-    make          # rule tables, slice layouts, schematic netlists and LEF on the default templates
+    make -j4      # rule tables, slice layouts, netlists, LEF, Liberty and Verilog on the default templates
     make check    # unit tests, pin access, then signoff run on everything just built
 
 The project needs `signoff`, the sign-off command installed on the machine, and a library is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure stands on the pending list (`signoff/pending`) and is not a sign-off.
@@ -30,20 +30,21 @@ chmig retargets pitch-matched adiabatic datapath slices on SKY130 (2N-2N2P, PFAL
 | `make lef` | `build/lef/SLICE__TEMPLATE.lef` |
 | `make test` | pytest over `tests/` |
 | `make pins` | `chmig pins` on every slice: a via1 landing on the template's met2 grid for each signal pin |
+| `make models` | `build/extracted/` by `signoff extract`, the characterisation in `build/char/`, `build/lib/chmig__CORNER.lib`, `build/verilog/SLICE__TEMPLATE.v` and `build/reports/characterisation.md` |
 | `make stacks` | `build/gds/STACK__TEMPLATE.gds`, its netlist and LEF, for each stack of the template's `[stacks]` table, and the abutment array `abut__TEMPLATE` |
 | `make signoff` | `signoff run` on `signoff/slices.toml` and `signoff/stacks.toml`, then the pending list |
 
-Cell names carry the template (`pfal_and2__source`). The committed LEF views in `lef/` are compared with the rebuilt ones by `signoff`.
+Cell names carry the template (`pfal_and2__source`). The committed views in `lef/`, `lib/`, `verilog/` and `reports/` are written by the flow, and `signoff` compares them with the rebuilt ones. On the machine of the commit that added this sentence, `make -j8 all` took about three minutes from a clean build, most of it characterisation.
 
 ## Slices built
 
 | slice | function | ports | template |
 |---|---|---|---|
-| `buf` | 2N-2N2P buffer, Y = A | A A_N Y Y_N PC VDD VSS | source |
-| `pfal_and2` | PFAL AND2/NAND2, Y = A & B | A A_N B B_N Y Y_N PC VDD VSS | source |
+| `buf` | 2N-2N2P buffer, Y = A (6 devices) | A A_N Y Y_N PC VDD VSS | source |
+| `pfal_and2` | PFAL AND2/NAND2 with a discharge network, Y = A & B (12 devices) | A A_N B B_N Y Y_N PC VDD VSS | source |
 
 Everything else that the requirements name is listed in `signoff/pending` with its reason.
 
 ## Documents
 
-`doc/slices.rst` describes the row structure, pins and stacks of a slice, and `doc/design_review.rst` holds the design review table with the test or run that covers each finding.
+`doc/slices.rst` describes the row structure, pins and stacks of a slice, `doc/characterisation.rst` the benches, models and operating limits, and `doc/design_review.rst` holds the design review table with the test or run that covers each finding.
