@@ -53,7 +53,10 @@ benches.
 Each bench replays the cell's sign-off vectors around the measured edge. A
 vector lasts ``step_ns`` (50 ns for both slices), unmeasured pins switch in
 83 ps, and the measured PC edge is a straight ramp from half a ramp after its
-vector to one and a half ramps after it. The vectors begin with an unjudged
+vector to one and a half ramps after it. The sign-off's logic check switches PC
+in 83 ps whatever ``step_ns`` is (read in the decks it writes), so ``step_ns``
+cannot hold the safe ramp. It is set instead so that the slowest ramp of the
+index fits in one vector. The vectors begin with an unjudged
 cycle, so that every input pattern is first judged, and first measured, right
 after a cycle that raised the other output.
 
