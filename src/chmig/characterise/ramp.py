@@ -1,14 +1,5 @@
 from chmig.characterise.spice import Run
-
-
-def de_bruijn(count):
-    """Indices in an order where every ordered pair, repeats too, follows once, closing the cycle."""
-    sequence = []
-    for first in range(count):
-        sequence.append(first)
-        for second in range(first + 1, count):
-            sequence += [first, second]
-    return sequence + sequence[:1]
+from chmig.order import de_bruijn
 
 
 def trapezoid_sources(logic, patterns, quarter, vdd):

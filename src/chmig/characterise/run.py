@@ -10,7 +10,7 @@ from chmig.characterise.logic import LogicError, load_logic
 from chmig.characterise.models import ModelError
 from chmig.characterise.setup import (ConfigError, first_histories, parse_vectors, read_toml, signoff_cell,
                                       signoff_corner)
-from chmig.characterise.spice import Bench, Corner, SpiceError
+from chmig.characterise.spice import Bench, Corner, Run, SpiceError
 from chmig.characterise.stimulus import FAST_EDGE, four_phase, waveforms
 from chmig.characterise.waveform import MeasureError
 
@@ -83,14 +83,10 @@ def capacitance_runs(bench, logic, histories, step, vdd, load):
         cycles = [before, pattern] if before is not None else [pattern]
         vectors = four_phase(cycles, logic.inputs) + [{}]
         sources, _ = waveforms(vectors, logic.inputs + ["PC"], step, vdd)
-        bench.add(bench_run(sources, {output: load for output in logic.outputs}, len(vectors) * step, step))
+        bench.add(Run(sources, {output: load for output in logic.outputs}, stop=len(vectors) * step,
+                      resolution=step / 20))
         order.append(vectors)
     return order
-
-
-def bench_run(sources, loads, stop, step):
-    from chmig.characterise.spice import Run
-    return Run(sources, loads, stop=stop, resolution=step / 20)
 
 
 def charges(vectors, wave, step, vdd):

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from chmig.geometry.draw import DrawError, Filler, load_template, nm, remove_outputs
+from chmig.order import de_bruijn
 from chmig.rules.table import RuleError, RuleTable
 
 SHARED = ("PC", "VDD", "VSS")
@@ -57,19 +58,6 @@ class Column:
     slices: list
     mirrored: bool = False
     stack: str = ""
-
-
-def de_bruijn(count):
-    """Indices 0 to count - 1 in an order where every ordered pair, repeats too, is adjacent exactly once."""
-    # the Lyndon words of length one and two, concatenated in order, form a cyclic de Bruijn sequence
-    sequence = []
-    for first in range(count):
-        sequence.append(first)
-        for second in range(first + 1, count):
-            sequence += [first, second]
-
-    # the first index again closes the cycle
-    return sequence + sequence[:1]
 
 
 def array_columns(template, slice_names):
