@@ -24,7 +24,7 @@ GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CELLS)))
 SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(CELLS)))
 LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(CELLS)))
 TABLES := $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json $(BUILD)/rules/layermap.json
-RULE_SOURCES := $(wildcard src/chmig/rules/*.py)
+RULE_SOURCES := $(addprefix src/chmig/rules/,reader.py table.py techfile.py)
 DRAW_SOURCES := $(wildcard src/chmig/geometry/*.py)
 
 CORNERS := tt ss
@@ -37,7 +37,7 @@ VERILOG := $(addprefix $(BUILD)/verilog/,$(addsuffix .v,$(CELLS)))
 BENCH_SOURCES := $(addprefix src/chmig/characterise/,arcs.py constraints.py logic.py models.py ramp.py run.py \
   setup.py spice.py stimulus.py waveform.py) benches/characterise.toml
 
-.PHONY: all venv rules layouts schematics lef stacks models test pins signoff check pending clean fault-cell
+.PHONY: all venv rules layouts schematics lef stacks models test pins crosscheck signoff check pending clean fault-cell
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -54,10 +54,25 @@ $(VENV)/.stamp: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(DEPENDENCIES)
 	touch $@
 
-rules: $(TABLES)
+RELAXED := $(BUILD)/rules/relaxed.json
+RULESETS := $(BUILD)/reports/rulesets.md
+CROSSCHECK := $(BUILD)/rules/crosscheck.md
+
+rules: $(TABLES) $(RELAXED) $(RULESETS)
 
 $(TABLES) &: $(RULE_SOURCES) $(VENV)/.stamp
 	$(CHMIG) rules --tech $(TECHFILE) -o $(BUILD)/rules
+
+$(RELAXED): $(BUILD)/rules/min.json rules/margins.toml src/chmig/rules/relaxed.py src/chmig/rules/table.py
+	$(CHMIG) relax --min $< --margins rules/margins.toml -o $@
+
+$(RULESETS): $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json $(RELAXED) src/chmig/rules/rulesets.py
+	$(CHMIG) rulesets --tables $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json $(RELAXED) -o $@
+
+# a check of its own: no drawing waits for it, so a wrong table still reaches the kit's DRC
+crosscheck: $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json rules/deck_names.toml src/chmig/rules/crosscheck.py
+	@$(call TIMED,$(CHMIG) crosscheck --tables $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json \
+	  --names rules/deck_names.toml -o $(CROSSCHECK) && cmp $(CROSSCHECK) reports/crosscheck.md,deck cross-check)
 
 layouts: $(GDS)
 
@@ -158,7 +173,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: all test pins signoff
+check: all test pins crosscheck signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -34,8 +34,10 @@ First review
      - ``[[fault]] mcon_spacing`` in ``signoff/slices.toml`` rebuilds
        ``buf__source`` alone and must fail ``drc`` on its rail mcon row.
        ``tests/test_rules_reader.py`` and ``tests/test_draw.py`` check that a
-       failed run leaves no file. The cross-check is not built yet
-       (``chmig:check:crosscheck``).
+       failed run leaves no file. ``make crosscheck`` runs in ``make check``
+       and no drawing target depends on it; ``tests/test_crosscheck.py``
+       fails it on a deck or table value 5 nm off and on a squares-grid
+       spacing that differs from its drc line.
    * - R2
      - A retarget that ignores the boundary keeps 0.36 um nfets and 0.05 um
        contact-to-gate spacing. A marker derived from the devices is written
@@ -76,9 +78,12 @@ First review
      - Rules are keyed by name and layer types. SRAM and core entries are not
        compared. Every cut size has zero margin.
      - ``tests/test_rules_reader.py`` reads licon.11 in both orders of lines
-       and resolves each value by its layer types. The cross-check and the
-       margins are not built yet (``chmig:check:crosscheck``,
-       ``chmig:table:relaxed``).
+       and resolves each value by its layer types. ``rules/deck_names.toml``
+       maps each table key to its deck outputs or gives the reason it is not
+       compared (192 compared, 35 not, in ``reports/crosscheck.md``);
+       ``tests/test_crosscheck.py`` compares licon.11, poly.8 and diff/tap.2
+       in both orders. ``tests/test_relaxed.py`` refuses a margin on any cut
+       size or device rule.
    * - R6
      - A PFAL output left high floats near the pMOS threshold through wait,
        and with a fast PC ramp the latch settles the wrong way (PFAL AND2 at

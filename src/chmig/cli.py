@@ -3,6 +3,9 @@ import sys
 
 COMMANDS = {
     "rules": ("chmig.rules.reader", "read the kit's Magic tech file into rule tables"),
+    "relax": ("chmig.rules.relaxed", "build the relaxed rule table from min and the stated margins"),
+    "rulesets": ("chmig.rules.rulesets", "write the datasheet table of the three rule sets"),
+    "crosscheck": ("chmig.rules.crosscheck", "compare the rule tables with the kit's KLayout decks"),
     "lef": ("chmig.writers.lef", "write a LEF macro from a slice GDS"),
     "stack": ("chmig.writers.stack", "tile slices into a 4-bit stack or the abutment array, or write their netlists"),
     "pins": ("chmig.checks.pins", "find a via1 landing on the met2 grid for every signal pin"),

@@ -1,0 +1,3 @@
+[device]
+margin_nm = 5
+rules = ["diff/tap.2"]

@@ -1,0 +1,3 @@
+[device]
+margin_nm = 5
+rules = ["poly.1a"]

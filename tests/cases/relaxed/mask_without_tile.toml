@@ -1,0 +1,3 @@
+[enclosure]
+margin_nm = 10
+rules = ["via.5a"]

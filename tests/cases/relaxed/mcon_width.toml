@@ -1,0 +1,3 @@
+[cut_size]
+margin_nm = 5
+rules = ["mcon.1"]

@@ -1,0 +1,3 @@
+[spacing]
+margin_nm = -5
+rules = ["met1.2"]

@@ -1,0 +1,2 @@
+[spacing]
+margin_nm = 25

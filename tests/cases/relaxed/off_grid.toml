@@ -1,0 +1,3 @@
+[spacing]
+margin_nm = 26
+rules = ["met1.2"]

@@ -1,0 +1,3 @@
+[area]
+margin_nm2 = 1001
+rules = ["met1.6"]

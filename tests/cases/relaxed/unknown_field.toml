@@ -1,0 +1,3 @@
+[spacing]
+margin = 25
+rules = ["met1.2"]

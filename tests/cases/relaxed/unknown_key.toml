@@ -1,0 +1,3 @@
+[spacing]
+margin_nm = 25
+rules = ["met1.2:allm1"]
