@@ -3,7 +3,7 @@
 On a fresh machine, from the root of a clone:
 
     make -j4      # rule tables, slice layouts, netlists, LEF, Liberty and Verilog on the default templates
-    make check    # unit tests, pin access, then signoff run on everything just built
+    make check    # unit tests, pin access, deck cross-check, then signoff run on everything just built
 
 The project needs `signoff`, the sign-off command installed on the machine, and a library is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure stands on the pending list (`signoff/pending`) and is not a sign-off.
 
@@ -24,7 +24,8 @@ chmig retargets pitch-matched adiabatic datapath slices on SKY130 (2N-2N2P, PFAL
 
 | target | writes |
 |---|---|
-| `make rules` | `build/rules/min_sc.json`, `min.json`, `layermap.json` from `sky130A.tech` |
+| `make rules` | `build/rules/min_sc.json`, `min.json`, `layermap.json` from `sky130A.tech`, `relaxed.json` from `min.json` and `rules/margins.toml`, and `build/reports/rulesets.md` |
+| `make crosscheck` | `build/rules/crosscheck.md`, the tables against the kit's KLayout decks; fails on a differing value or on a report that differs from `reports/crosscheck.md` |
 | `make layouts` | `build/gds/SLICE__TEMPLATE.gds` and its port file, from `slices/SLICE.py` |
 | `make schematics` | `build/schematic/SLICE__TEMPLATE.spice`, netlisted by xschem from `schematics/SLICE.sch` and sized by `schematics/size.py` |
 | `make lef` | `build/lef/SLICE__TEMPLATE.lef` |
@@ -47,4 +48,4 @@ Everything else that the requirements name is listed in `signoff/pending` with i
 
 ## Documents
 
-`doc/slices.rst` describes the row structure, pins and stacks of a slice, `doc/characterisation.rst` the benches, models and operating limits, and `doc/design_review.rst` holds the design review table with the test or run that covers each finding.
+`doc/rules.rst` describes the rule tables, margins and cross-check, `doc/slices.rst` the row structure, pins and stacks of a slice, `doc/characterisation.rst` the benches, models and operating limits, and `doc/design_review.rst` holds the design review table with the test or run that covers each finding.
