@@ -318,3 +318,86 @@ and the LEF writer run on a damaged GDS.
        ``chmig:tool:min_pitch``, and the Makefile reads the ``[stacks]``
        table.
      - No test. The template, README and Makefile were corrected.
+
+The PFAL discharge network
+--------------------------
+
+P10 was found while characterising ``pfal_and2``. The change it made to the
+plan (a discharge network on every PFAL slice and a 4.60 um source pitch) was
+then reviewed by one reviewer given only the requirements, the plan and the
+change, who reported V1 to V5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P10
+     - On the extracted eight-device PFAL AND2, with equal quarters and 10 fF
+       loads, the shortest working quarter was 2.26 ns at tt, 9.05 ns at ss
+       and 100 C, 36 ns at sf and 72 ns at fs at -40 C, and none up to 102 ns
+       at ss and -40 C. A rail that was high floats at its residual and wins
+       the next latch race. A flip at the sign-off's 83 ps edges settled one
+       way in the sign-off's run and the other way in a project bench that
+       differed only in integration settings.
+     - high
+     - Every PFAL slice carries a discharge network: pull-downs from each
+       rail to VSS gated by the inputs of the other rail's function
+       (``pfal_and2``: A_N and B_N in parallel from Y, A and B in series from
+       Y_N; 12 devices). The source pitch rose to 4.60 um to route it.
+     - ``reports/characterisation.md``: safe quarters of 0.57 to 1.13 ns at
+       every corner, cold ones included. ``signoff run signoff/slices.toml``
+       passes logic, liberty and arcs at tt and ss.
+   * - V1
+     - The grown PFAL slices cost more transient time. On one 68-cycle bench
+       the twelve-device AND2 took 43% longer than the eight-device one, and
+       the deeper PFAL slices of later releases will grow more, which may
+       break the 60-minute CI budget.
+     - medium
+     - Characterisation runs three slews by three loads per corner, and CI
+       prints its stage time apart. The budget is restated from measured
+       stage times before more PFAL slices are added.
+     - CI stage ``characterisation``: 171 s for both slices on 8 cores from a
+       clean clone on the commit that added this row (``make -j8``). No run
+       on 2 cores was made.
+   * - V2
+     - With the network in place no flip gives the wrong rail, so a safe-ramp
+       search that looks for a wrong rail finds no limit, and the half-ramp
+       case would not fail for the stated reason.
+     - medium
+     - The safe quarter is the shortest at which every output settles within
+       10% of its rail at mid-hold, so the limit is the swing.
+     - ``chmig characterise safe-ramp`` (``constraints.settled_right``);
+       ``tests/test_characterise.py`` fails at half the safe quarter.
+   * - V3
+     - The plan says each slice's ``step_ns`` keeps the PC edge no faster than
+       the safe ramp, but the sign-off switches every unmeasured edge in
+       83 ps.
+     - low
+     - ``step_ns`` is 50 ns, so that the slowest ramp of the index fits in a
+       vector; a hold of two vectors is far longer than any slice needs to
+       settle. ``doc/characterisation.rst`` states the 83 ps edges.
+     - ``signoff run signoff/slices.toml`` (logic at tt and ss).
+   * - V4
+     - The residual exceeds the plan's figures: 0.74 V at tt and 25 C, 0.67 V
+       at ss and 100 C, but 0.86 to 0.98 V at -40 C, above the 0.9 V that
+       ``levels`` allows for a 0 while PC is low.
+     - low
+     - The sign-off corners are tt at 25 C and ss at 100 C, where 0.9 V
+       covers the residual; no cold corner is signed off, and
+       ``doc/characterisation.rst`` says so.
+     - ``signoff run signoff/slices.toml`` (logic at tt and ss).
+   * - V5
+     - Pull-downs gated by the complement function make the slices PFAL with
+       a 2N-2N2P discharge network, and the input capacitance more than
+       doubles (0.56 to 0.90 fF on the eight-device cell in an earlier
+       sign-off arcs run, 1.2 to 2.2 fF now).
+     - low
+     - The slices are named PFAL with a discharge network in
+       ``doc/slices.rst`` and the README, and the Liberty carries the new
+       capacitances.
+     - ``reports/characterisation.md`` (pin capacitance).

@@ -4,9 +4,8 @@ from chmig.characterise.spice import Run
 from chmig.characterise.stimulus import FAST_EDGE, RAMP_FROM_SLEW, four_phase, waveforms
 from chmig.characterise.waveform import MeasureError, edge
 
-# vectors of a two-cycle run: the earlier pattern, then the measured one
+# the measured PC edges in a run of two cycles, the earlier pattern then the measured one
 MEASURED = {"rise": 5, "fall": 7}
-VECTORS = 9
 
 
 @dataclass
