@@ -120,7 +120,8 @@ both the Verilog and the Liberty function. ``levels`` states the swing: an
 output counts as 0 up to 0.9 V, which covers the residual while PC is low, and
 as 1 from 0.2 V below the supply. The residual of a rail that was high is
 about 0.74 V at tt and 25 C and 0.67 V at ss and 100 C, but reaches 0.86 to
-0.98 V at -40 C, so the stated low level holds for the signed-off corners only
+0.98 V at -40 C (figures of the review case V4 in the design review), so the
+stated low level holds for the signed-off corners only
 and no cold corner is signed off. The fault ``combinational_model`` in
 ``tests/faults/`` makes both models forget their state and must fail the logic
 check on ``pfal_and2__source``.
