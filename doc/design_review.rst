@@ -130,7 +130,13 @@ First review
      - A widening is tested against the last solution's potentials by one
        Dijkstra search, and spacing edges go only to the nearest visible
        neighbour.
-     - Not built yet (``chmig:tool:contacts``).
+     - ``src/chmig/compact/graph.py`` answers a widening by one Dijkstra
+       search over reduced costs (``feasible_with``), compared with a full
+       solve on 1,000 random systems in ``tests/test_compact_graph.py``, and
+       ``sweep.py`` makes spacing edges only to the nearest visible
+       neighbour. ``benches/compact_scaling.py`` gave 2.4 pairs per box and
+       0.2 to 0.7 ms a trial at slice sizes on the commit that added it. The
+       redundancy pass itself is not built yet (``chmig:tool:contacts``).
    * - R10
      - Sign-off of 30 slices and 20 to 30 stacks with faults that rebuild the
        whole library outgrows the 60-minute CI.
