@@ -126,9 +126,10 @@ Pins
      - Layer
      - Place
    * - inputs (A, A_N, B, B_N)
-     - li1
+     - li1, or met1 where the input's li passes under PC
      - the poly contact of the input gate on a routing track, stretched along
-       the track to hold an mcon on a met2 track
+       the track to hold an mcon on a met2 track, or a met1 pad over an mcon
+       on that li (B_N of ``pfal_and2``)
    * - outputs (Y, Y_N)
      - met1
      - a column joining the nMOS and pMOS drains, widened where needed to hold
