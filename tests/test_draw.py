@@ -8,10 +8,9 @@ import time
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, TECHFILE
+from conftest import ROOT
 from chmig.geometry import generator
 from chmig.geometry.draw import GRID, DrawError, Drawing, Row, Rules, Slice, load_template
-from chmig.rules.reader import cli
 from chmig.rules.table import RuleError, RuleTable
 
 CASES = ROOT / "tests" / "cases" / "draw"
@@ -33,15 +32,6 @@ EDGE_SPACING = {
 RAIL_LAYERS = ("LI", "MET1")
 LABEL_LAYERS = {"LITXT": "LI", "MET1TXT": "MET1", "MET2TXT": "MET2"}
 RULE_NAME = re.compile(r"\b[a-z]+\d?(?:/[a-z]+)?\.\d+[a-z]?\b")
-
-
-@pytest.fixture(scope="session")
-def rules_dir(tmp_path_factory):
-    if not TECHFILE.is_file():
-        pytest.fail(f"installed tech file {TECHFILE} is missing")
-    out = tmp_path_factory.mktemp("rules")
-    assert cli(["--tech", str(TECHFILE), "-o", str(out)]) == 0
-    return out
 
 
 @pytest.fixture(scope="session")

@@ -8,10 +8,9 @@ from collections import Counter
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, TECHFILE
+from conftest import ROOT
 from chmig.geometry.draw import load_template
 from chmig.geometry.model import CONDUCTORS, DRAWN, ModelError, load_slice, maximal_rectangles
-from chmig.rules.reader import cli
 from chmig.rules.table import RuleTable
 from chmig.slicefile import SliceFileError
 
@@ -23,15 +22,6 @@ SIZES = {"nfet": (360, 150), "pfet": (420, 150)}
 
 # free room in buf, away from every drawn shape and the PC track
 FREE = (200, 2000, 500, 2300)
-
-
-@pytest.fixture(scope="session")
-def rules_dir(tmp_path_factory):
-    if not TECHFILE.is_file():
-        pytest.fail(f"installed tech file {TECHFILE} is missing")
-    out = tmp_path_factory.mktemp("rules")
-    assert cli(["--tech", str(TECHFILE), "-o", str(out)]) == 0
-    return out
 
 
 @pytest.fixture(scope="session")

@@ -4,7 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
-from test_draw import SLICES, TRACKS, Written, pitch_limit, rules_dir, slice_script, table_with, tables, template  # noqa: F401
+from test_draw import SLICES, TRACKS, Written, pitch_limit, slice_script, table_with, tables, template  # noqa: F401
 from chmig.geometry.draw import GRID, DrawError, Filler, Row, Rules, Slice, load_template
 
 SOURCE = ROOT / "templates" / "source.toml"
