@@ -92,7 +92,13 @@ lef: $(LEFS)
 # array LEFs stay out of build/lef, whose files are compared with the committed views
 STACK_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS))) $(addprefix $(BUILD)/lef/arrays/,$(addsuffix .lef,$(ARRAYS)))
 
-stacks: $(STACK_GDS) $(STACK_SCHEMATICS) $(ARRAY_GDS) $(ARRAY_SCHEMATICS) $(STACK_LEFS)
+STACK_BENCH := $(BUILD)/benches/stack_fourphase.sp
+
+stacks: $(STACK_GDS) $(STACK_SCHEMATICS) $(ARRAY_GDS) $(ARRAY_SCHEMATICS) $(STACK_LEFS) $(STACK_BENCH)
+
+$(STACK_BENCH): benches/stack_fourphase.py
+	mkdir -p $(dir $@)
+	$(BASE_PYTHON) benches/stack_fourphase.py -o $@
 
 # narrower bits are filled with rails, taps, wells and implants to the stack width
 $(STACK_GDS): $(BUILD)/gds/%__source.gds: templates/source.toml $(GDS) $(BUILD)/rules/min_sc.json $(DRAW_SOURCES) src/chmig/writers/stack.py
