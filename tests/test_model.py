@@ -444,8 +444,11 @@ def test_spare_gate_is_read(drawn, tmp_path, calma, layer_map, extra, kind):
 
 # inputs
 
-def test_garbled_gds_is_refused(drawn, layer_map):
-    refused(CASES / "garbled.gds", drawn["buf"][1], layer_map, "cannot read the GDS")
+def test_garbled_gds_is_refused(drawn, layer_map, tmp_path):
+    # written here, because the repository never holds a .gds file
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("HEADER 600\nthis is not a stream file\n")
+    refused(garbled, drawn["buf"][1], layer_map, "cannot read the GDS")
 
 
 def test_truncated_gds_is_refused(drawn, tmp_path, layer_map):
