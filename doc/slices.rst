@@ -244,6 +244,6 @@ or mirrored in x, in a de Bruijn order over the pairs (slice, mirror), so every
 ordered pair of slices meets in every combination of mirrors. Each stack of the
 template follows twice plain and once mirrored, so two mixed stacks sit side by
 side in both ways. With buf and pfal_and2 the array has 20 columns and 80
-slices (56.12 um by 16.56 um). Signal ports carry the column and the bit
+slices (76.36 um by 18.40 um). Signal ports carry the column and the bit
 (``c3_A_N2``), and PC, VDD and VSS are joined ports labelled on every piece.
 Its LEF is built for sign-off in ``build/lef/arrays/`` and is not committed.
