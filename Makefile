@@ -117,10 +117,10 @@ $(BUILD)/schematic/abut__source.spice: templates/source.toml $(SCHEMATICS) src/c
 # the port file is written with its layout, and the LEF rule needs it named as a target
 $(GDS:.gds=.json) $(STACK_GDS:.gds=.json) $(ARRAY_GDS:.gds=.json): %.json: %.gds ;
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py src/chmig/connectivity.py
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
 
-$(BUILD)/lef/arrays/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py
+$(BUILD)/lef/arrays/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py src/chmig/connectivity.py
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
 
 # extraction, characterisation and the model views

@@ -9,10 +9,9 @@ def draw(table, template):
     cell = Slice(table, template, f"pfal_and2__{template['name']}")
     r = cell.rules
     edge = cell.edge_offsets()
-    pitch = r.licon + 2 * r.licon_gate + r.gate_length
 
     # the latch source on PC sits under the power-clock track, two contacts in
-    x0 = cell.align_to_power_clock(2 * pitch, max(edge["diff"], edge["poly_contact"]))
+    x0 = cell.align_to_power_clock(2 * cell.contact_pitch, max(edge["diff"], edge["poly_contact"]))
 
     # one nmos row: a B_N tree device, the latch, the Y discharge pair, the A.B tree,
     # the A_N tree device and the Y_N discharge stack

@@ -39,6 +39,7 @@ CHOICES = {
     "rails.vss": ("bottom",),
     "rails.vdd": ("top",),
     "rule_set": ("min_sc", "min", "relaxed"),
+    "bit_direction": ("y",),
 }
 REFUSED = {
     "bit_direction": {
@@ -69,8 +70,6 @@ def check_value(path, key, value, kind):
     if key in CHOICES and value not in CHOICES[key]:
         choices = ", ".join(repr(choice) for choice in CHOICES[key])
         raise template_error(path, key, f"= {value!r} is not drawn (drawn: {choices})")
-    if key == "bit_direction" and value != "y":
-        raise template_error(path, key, f"= {value!r} is not drawn (drawn: 'y')")
 
 
 def load_template(path):
@@ -433,6 +432,8 @@ class Slice(Drawing):
         }
         self.strips = {}
         self.poly_contacts = 0
+        # centre of a diffusion contact to the centre of the next one across a gate
+        self.contact_pitch = 2 * (r.licon // 2 + r.licon_gate + r.gate_length // 2)
 
         # power-clock track
         track = self.template["power_clock"]
@@ -521,32 +522,13 @@ class Slice(Drawing):
 
     # poly contacts and local wiring
 
-    def poly_contact(self, x_gate, track, x_contact=None, from_row="n"):
-        """Poly contact on a channel track, at the gate or moved sideways by a poly jog.
-
-        The gate poly runs to the pad from the nMOS row, or from the pMOS row when
-        from_row is "p", so a track can hold separate gates of the two rows.
-        """
-        r = self.rules
-        x_contact = x_gate if x_contact is None else x_contact
-        y0, y1 = self.row.track(track)
-        y_cut = (y0 + y1) // 2
-        cut0, cut1 = y_cut - r.licon // 2, y_cut + r.licon // 2
-        pad_y0, pad_y1 = cut0 - r.poly_licon_end, cut1 + r.poly_licon_end
-        if from_row == "n":
-            self.gate_poly(x_gate, self.row.ndiff[1], pad_y1)
-        else:
-            self.gate_poly(x_gate, pad_y0, self.row.pdiff[0])
-        self.box("POLY", min(x_contact - r.licon // 2 - r.poly_licon, x_gate - r.gate_length // 2), pad_y0,
-                 max(x_contact + r.licon // 2 + r.poly_licon, x_gate + r.gate_length // 2), pad_y1)
-        self.box("CONT", x_contact - r.licon // 2, cut0, x_contact + r.licon // 2, cut1)
-        li = self.box("LI", x_contact - r.licon // 2 - r.li_licon_end, y0, x_contact + r.licon // 2 + r.li_licon_end, y1)
-        self.poly_contacts += 1
-        return {"x": x_contact, "y": y_cut, "li": li}
+    def poly_contact(self, x_gate, track, x_contact=None):
+        """Poly contact on a channel track, at the gate or moved sideways by a poly jog."""
+        return self.poly_bridge([x_gate], track, x_gate if x_contact is None else x_contact)
 
     def poly_bridge(self, x_gates, track, x_contact):
-        """One poly contact on a track that serves several gates of one input, joined by a
-        pad of contact height spanning them."""
+        """One poly contact on a track for one or more gates of an input, the gates run up from
+        the nMOS row into a pad of contact height that spans them and the contact."""
         r = self.rules
         y0, y1 = self.row.track(track)
         y_cut = (y0 + y1) // 2
@@ -613,6 +595,12 @@ class Slice(Drawing):
                 raise DrawError(f"{self.name}: mcon at x {x} lies off the met1 strap at y {y}")
             self.mcon(x, y)
 
+    def met1_pad(self, x, y, half_x, half_y):
+        """met1 pad centred on (x, y), lengthened along x until it meets the area rule."""
+        while (2 * half_x) * (2 * half_y) < self.rules.m1_area:
+            half_x += GRID
+        return self.box("MET1", x - half_x, y - half_y, x + half_x, y + half_y)
+
     def pin_label(self, metal, net, box):
         self.box(metal + "PIN", *box)
         self.label(metal + "TXT", net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
@@ -658,12 +646,7 @@ class Slice(Drawing):
         half = max(r.mcon, r.li_width) // 2
         self.box("LI", min(x_from, x - half), y0, max(x_from, x + half), y1)
         self.mcon(x, y)
-        half_y = r.mcon // 2 + r.m1_mcon
-        half_x = max(r.mcon // 2 + r.m1_mcon_end, r.via1 // 2 + r.m1_via1)
-        while (2 * half_x) * (2 * half_y) < r.m1_area:
-            half_x += GRID
-        box = (x - half_x, y - half_y, x + half_x, y + half_y)
-        self.box("MET1", *box)
+        box = self.met1_pad(x, y, max(r.mcon // 2 + r.m1_mcon_end, r.via1 // 2 + r.m1_via1), r.mcon // 2 + r.m1_mcon)
         self.pin_label("MET1", net, box)
         return box
 
@@ -681,12 +664,8 @@ class Slice(Drawing):
         """mcon, met1 pad and via1 at (x, y), joined to the power-clock track on met2 or through via2 on met3."""
         r = self.rules
         self.mcon(x, y)
-        half_x = max(r.via1 // 2 + r.m1_via1, r.mcon // 2 + r.m1_mcon)
-        half_y = max(r.via1 // 2 + r.m1_via1_end, r.mcon // 2 + r.m1_mcon_end)
-        area_x = half_x
-        while (2 * area_x) * (2 * half_y) < r.m1_area:
-            area_x += GRID
-        self.box("MET1", x - area_x, y - half_y, x + area_x, y + half_y)
+        self.met1_pad(x, y, max(r.via1 // 2 + r.m1_via1, r.mcon // 2 + r.m1_mcon),
+                      max(r.via1 // 2 + r.m1_via1_end, r.mcon // 2 + r.m1_mcon_end))
         self.centred("VIA1", x, y, r.via1, r.via1)
 
         # met2 pad over via1, and over via2 where the track is met3
@@ -702,7 +681,6 @@ class Slice(Drawing):
             self.centred("VIA2", self.pc_track_x, y, r.via2, r.via2)
             half = r.via2 // 2 + r.m3_via2
             self.box("MET3", self.pc_track_x - half, y - half, self.pc_track_x + half, y + half)
-        return area_x
 
     # edges
 

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from chmig.connectivity import CONDUCTORS, Nets
 from chmig.slicefile import GRID_NM, PortLabels, SliceFileError, load_layout, load_port_file, read_json, um
 
 # drawn layers, in the order their rectangles are listed
 DRAWN = ("BOUND", "NWELL", "DIFF", "TAP", "NSDM", "PSDM", "STDCELL", "POLY", "NPC", "CONT",
          "LI", "MCON", "MET1", "VIA1", "MET2", "VIA2", "MET3")
-CONDUCTORS = ("DIFF", "TAP", "POLY", "CONT", "LI", "MCON", "MET1", "VIA1", "MET2", "VIA2", "MET3")
 
 # text and pin purposes, read for port labels only
 LABEL_KEYS = {
@@ -20,13 +20,6 @@ LABEL_KEYS = {
     "MET3TXT": "met3", "MET3PIN": "met3",
 }
 LABEL_METALS = {"li1": "LI", "met1": "MET1", "met2": "MET2", "met3": "MET3"}
-
-# source and drain diffusion is DIFF not under POLY, so a gate separates its two sides
-CONNECTIONS = (
-    ("SD", "CONT"), ("TAP", "CONT"), ("POLY", "CONT"), ("CONT", "LI"),
-    ("LI", "MCON"), ("MCON", "MET1"), ("MET1", "VIA1"), ("VIA1", "MET2"),
-    ("MET2", "VIA2"), ("VIA2", "MET3"),
-)
 
 SIDES = ("left", "bottom", "right", "top")
 
@@ -269,22 +262,10 @@ class Loader:
     # nets
 
     def extract(self):
-        self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, self.top, []))
-        self.deep = {}
-        for key in CONDUCTORS:
-            index = self.index[key]
-            name = key.lower()
-            self.deep[key] = self.l2n.make_layer(name) if index is None else self.l2n.make_layer(index, name)
-        self.deep["SD"] = self.deep["DIFF"] - self.deep["POLY"]
-        self.l2n.register(self.deep["SD"], "sd")
-        for key in ("SD",) + CONDUCTORS[1:]:
-            self.l2n.connect(self.deep[key])
-        for first, second in CONNECTIONS:
-            self.l2n.connect(self.deep[first], self.deep[second])
-        self.l2n.extract_netlist()
+        self.nets = Nets(self.layout, self.top, lambda key: self.index[key])
 
     def net_at(self, key, point):
-        net = self.l2n.probe_net(self.deep[key], point)
+        net = self.nets.net(key, point)
         return None if net is None else net.cluster_id
 
     def cut(self):

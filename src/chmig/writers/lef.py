@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from chmig.connectivity import Nets
+
 from chmig.slicefile import (GRID_NM, Port, PortLabels, SliceFileError, load_layout, load_port_file,
                              read_json, um)
 
@@ -148,40 +150,15 @@ class NetProbe:
 # nets from diffusion and poly up to met3, for the antenna areas of signal pins
 class DeviceNets:
     def __init__(self, layout, top, layer_map):
-        self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        self.dbu = layout.dbu
-
-        def drawn(key):
-            return self.netlist.make_layer(layout.layer(db.LayerInfo(*layer_map[key])), key)
-
-        diff, tap, poly, contact = drawn(DIFF_KEY), drawn(TAP_KEY), drawn(POLY_KEY), drawn(CONTACT_KEY)
-
-        # the source and drain sides of a gate are separate nets, so diffusion connects only outside poly
-        self.gate = poly & diff
-        self.source_drain = diff - poly
-        self.netlist.register(self.gate, "gate")
-        self.netlist.register(self.source_drain, "source_drain")
-
-        self.metals = {lef_name: drawn(key) for lef_name, key, _, _ in METALS}
-        for region in (self.source_drain, tap, poly, self.gate, contact, *self.metals.values()):
-            self.netlist.connect(region)
-        self.netlist.connect(self.gate, poly)
-        for lower in (self.source_drain, tap, poly):
-            self.netlist.connect(lower, contact)
-        self.netlist.connect(contact, self.metals["li1"])
-        for lower, via, upper in VIAS:
-            cut = drawn(via)
-            self.netlist.connect(cut)
-            self.netlist.connect(self.metals[lower], cut)
-            self.netlist.connect(cut, self.metals[upper])
-        self.netlist.extract_netlist()
+        self.nets = Nets(layout, top, lambda key: layout.layer(db.LayerInfo(*layer_map[key])))
+        self.metal_keys = {lef_name: key for lef_name, key, _, _ in METALS}
 
     def areas(self, pieces, source, port_name):
         nets = {}
         for piece in pieces:
             trapezoids = piece.region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
             point = next(trapezoids.each()).bbox().center()
-            net = self.netlist.probe_net(self.metals[piece.metal], point)
+            net = self.nets.net(self.metal_keys[piece.metal], point)
             if net is None:
                 raise LefError(f"{source}: no net found under the {piece.metal} of port {port_name}")
             nets[net.cluster_id] = net
@@ -189,9 +166,9 @@ class DeviceNets:
         gate = db.Region()
         source_drain = db.Region()
         for net in nets.values():
-            gate += self.netlist.shapes_of_net(net, self.gate, True)
-            source_drain += self.netlist.shapes_of_net(net, self.source_drain, True)
-        scale = self.dbu * self.dbu
+            gate += self.nets.shapes(net, "GATE")
+            source_drain += self.nets.shapes(net, "SD")
+        scale = self.nets.dbu * self.nets.dbu
         return gate.merged().area() * scale, source_drain.merged().area() * scale
 
 
