@@ -15,7 +15,8 @@ stage one phase earlier: one rail of each pair rises while PC waits, holds
 while PC evaluates and falls back while PC holds. The output rail that the
 function selects follows PC up and holds its level while the inputs fall. While
 PC is low both outputs are low, but a rail that was high falls only to about
-the pMOS threshold (0.75 V at tt) and then sinks slowly. The Liberty and
+the pMOS threshold (0.74 V at tt in the design review's case V4) and then sinks
+slowly. The Liberty and
 Verilog models hold one state per output rail (IQ for Y, IQB for Y_N), taken as
 PC rises and cleared while PC is low.
 
@@ -43,7 +44,8 @@ Benches
 
 A bench loads only the FET model files of the kit's combined library for its
 corner, found in the corner's ``.lib`` section of ``sky130.lib.spice``, because
-the whole section takes about 9 s to load against a fraction of a second. A
+the whole section took about 9 s to load in that test, on the commit that
+added it, against a fraction of a second. A
 test in ``tests/test_characterise.py`` runs one transient both ways and
 requires the same delay to 0.1%. All points of one cell at one corner run in
 one ngspice process with one thread, and the constraint brackets take four

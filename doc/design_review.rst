@@ -343,8 +343,9 @@ change, who reported V1 to V5.
      - Fix
      - Covered by
    * - P10
-     - On the extracted eight-device PFAL AND2, with equal quarters and 10 fF
-       loads, the shortest working quarter was 2.26 ns at tt, 9.05 ns at ss
+     - In ``chmig characterise safe-ramp`` on the extracted eight-device PFAL
+       AND2 of commit f2ae9b6, with equal quarters and 10 fF loads, the
+       shortest working quarter was 2.26 ns at tt, 9.05 ns at ss
        and 100 C, 36 ns at sf and 72 ns at fs at -40 C, and none up to 102 ns
        at ss and -40 C. A rail that was high floats at its residual and wins
        the next latch race. A flip at the sign-off's 83 ps edges settled one

@@ -186,17 +186,18 @@ signoff/slices.toml`` on the commit that changed this table.
 pfets are drawn at the plain transistor width (0.42 um), so no retarget grows
 them. nfets are at the standard-cell minimum (0.36 um), which a slice leaving
 ``areaid.standardc`` must raise to 0.42 um. ``pfal_and2`` needs five tracks,
-so its least pitch under ``min_sc`` is 4.15 um (3.47 um for the three tracks
-of ``buf``).
+so ``Row`` gives its least pitch under ``min_sc`` as 4.15 um (3.47 um for the
+three tracks of ``buf``) on the commit that added this sentence.
 
 PFAL discharge network
 ----------------------
 
 A PFAL rail that was high falls with PC only to about the pMOS threshold and
 then floats through the wait. When the next pattern asks for the other rail,
-nothing in a plain PFAL gate discharges it, and it can win the latch race. On
-the extracted eight-device AND2 this needed quarters of 9 ns at ss and 100 C,
-and no quarter up to 102 ns settled right at ss and -40 C. Every PFAL slice
+nothing in a plain PFAL gate discharges it, and it can win the latch race.
+``chmig characterise safe-ramp`` on the extracted eight-device AND2 of commit
+f2ae9b6 needed quarters of 9 ns at ss and 100 C, and no quarter up to 102 ns
+settled right at ss and -40 C. Every PFAL slice
 therefore carries a discharge network: nMOS pull-downs from each rail to VSS,
 gated by the inputs of the other rail's function, as in 2N-2N2P. In
 ``pfal_and2`` these are A_N and B_N in parallel from Y, and A and B in series
@@ -244,6 +245,7 @@ or mirrored in x, in a de Bruijn order over the pairs (slice, mirror), so every
 ordered pair of slices meets in every combination of mirrors. Each stack of the
 template follows twice plain and once mirrored, so two mixed stacks sit side by
 side in both ways. With buf and pfal_and2 the array has 20 columns and 80
-slices (76.36 um by 18.40 um). Signal ports carry the column and the bit
+slices (76.36 um by 18.40 um in ``make stacks`` on the commit that set this
+size). Signal ports carry the column and the bit
 (``c3_A_N2``), and PC, VDD and VSS are joined ports labelled on every piece.
 Its LEF is built for sign-off in ``build/lef/arrays/`` and is not committed.

@@ -29,8 +29,7 @@ def arc_runs(bench, logic, histories, slews, loads, step, vdd):
             for pattern in logic.patterns():
                 output = next(name for name, value in logic.evaluate(pattern).items() if value)
                 before = histories[key(pattern)]
-                cycles = [before, pattern] if before is not None else [pattern]
-                shift = 0 if before is not None else 4
+                cycles, shift = with_history(pattern, histories)
                 for sense, index in MEASURED.items():
                     vectors = four_phase(cycles, logic.inputs) + [{}]
                     sources, _ = waveforms(vectors, pins, step, vdd, {(index - shift, "PC"): ramp})
@@ -45,6 +44,13 @@ def arc_runs(bench, logic, histories, slews, loads, step, vdd):
 
 def key(pattern):
     return tuple(sorted(pattern.items()))
+
+
+def with_history(pattern, histories):
+    """The pattern's cycle after the cycle that came before its first judged occurrence,
+    and how many vectors earlier it starts when nothing came before."""
+    before = histories[key(pattern)]
+    return ([before, pattern], 0) if before is not None else ([pattern], 4)
 
 
 def measure_arcs(points, runs, waves, step, vdd):

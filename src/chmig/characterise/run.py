@@ -11,7 +11,7 @@ from chmig.characterise.models import ModelError
 from chmig.characterise.setup import (ConfigError, first_histories, parse_vectors, read_toml, signoff_cell,
                                       signoff_corner)
 from chmig.characterise.spice import Bench, Corner, Run, SpiceError
-from chmig.characterise.stimulus import FAST_EDGE, four_phase, waveforms
+from chmig.characterise.stimulus import FAST_EDGE, RAMP_FROM_SLEW, four_phase, waveforms
 from chmig.characterise.waveform import MeasureError
 
 NS, FF = 1e-9, 1e-15
@@ -79,8 +79,7 @@ def safe_ramp(cell, logic, netlist, conditions, quarters, load, folder):
 def capacitance_runs(bench, logic, histories, step, vdd, load):
     order = []
     for pattern in logic.patterns():
-        before = histories[arcs.key(pattern)]
-        cycles = [before, pattern] if before is not None else [pattern]
+        cycles, _ = arcs.with_history(pattern, histories)
         vectors = four_phase(cycles, logic.inputs) + [{}]
         sources, _ = waveforms(vectors, logic.inputs + ["PC"], step, vdd)
         bench.add(Run(sources, {output: load for output in logic.outputs}, stop=len(vectors) * step,
@@ -123,7 +122,7 @@ def characterise(cell, logic, netlist, config, corner, slews, loads, folder, ful
     # constraints: each rail of each pattern that raises it, at every slew and the largest load
     constraint_sets = []
     for slew in slews:
-        ramp_time = slew / 0.6
+        ramp_time = slew * RAMP_FROM_SLEW
         for pattern in logic.patterns():
             before = histories[arcs.key(pattern)]
             if before is None:
@@ -224,8 +223,11 @@ def cli(argv):
                 raise ConfigError("a corner run needs --corner and --safe-ramp")
             config = signoff_cell(args.config, args.cell)
             corner = signoff_corner(args.config, args.corner)
-            safe = json.loads(Path(args.safe_ramp).read_text())
-            entry = next((item for item in safe["safe_ramp"] if item["corner"] == corner.name), None)
+            try:
+                safe = json.loads(Path(args.safe_ramp).read_text())
+                entry = next((item for item in safe["safe_ramp"] if item["corner"] == corner.name), None)
+            except (KeyError, TypeError) as error:
+                raise ConfigError(f"{args.safe_ramp}: not safe-ramp results ({error!r})") from None
             if entry is None or entry["quarter"] is None:
                 raise ConfigError(f"{args.safe_ramp}: no safe ramp found for corner {corner.name}")
             slews = slews_from(entry["quarter"], settings["last_slew"])

@@ -282,38 +282,41 @@ class Drawing:
         self.port("VSS", "INOUT", "GROUND")
 
     def write(self, gds_path):
-        gds_path = Path(gds_path)
-        sidecar = gds_path.with_suffix(".json")
         remove_outputs(gds_path)
-        gds_path.parent.mkdir(parents=True, exist_ok=True)
 
         self.check_area("MET1", self.rules.m1_area)
         self.check_area("LI", self.rules.li_area)
 
-        # no timestamps, so the same drawing gives the same bytes
-        options = kdb.SaveLayoutOptions()
-        options.gds2_write_timestamps = False
-        temporary = gds_path.with_name(gds_path.stem + ".part.gds")
-        ports = {
+        write_layout(self.layout, gds_path, {
             "cell": self.name,
             "template": self.template["name"],
             "rule_set": self.table.name,
             "boundary_nm": [0, 0, self.width, self.height],
             "ports": [{"name": p.name, "direction": p.direction, "use": p.use} for p in self.ports],
-        }
-        temporary_sidecar = sidecar.with_name(sidecar.name + ".part")
-        try:
-            self.layout.write(str(temporary), options)
-            temporary_sidecar.write_text(json.dumps(ports, indent=2) + "\n")
-            os.replace(temporary_sidecar, sidecar)
-            os.replace(temporary, gds_path)
-        except BaseException:
-            for leftover in (temporary, gds_path, sidecar):
-                if leftover.is_file():
-                    leftover.unlink()
-            if temporary_sidecar.is_file():
-                temporary_sidecar.unlink()
-            raise
+        })
+
+
+def write_layout(layout, gds_path, description):
+    """GDS and its port file, each renamed into place only when both are written."""
+    gds_path = Path(gds_path)
+    sidecar = gds_path.with_suffix(".json")
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+
+    # no timestamps, so the same drawing gives the same bytes
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    temporary = gds_path.with_name(gds_path.stem + ".part.gds")
+    temporary_sidecar = sidecar.with_name(sidecar.name + ".part")
+    try:
+        layout.write(str(temporary), options)
+        temporary_sidecar.write_text(json.dumps(description, indent=2) + "\n")
+        os.replace(temporary_sidecar, sidecar)
+        os.replace(temporary, gds_path)
+    except BaseException:
+        for leftover in (temporary, temporary_sidecar, gds_path, sidecar):
+            if leftover.is_file():
+                leftover.unlink()
+        raise
 
 
 def remove_outputs(gds_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from chmig.geometry.draw import DrawError, Filler, load_template, nm, remove_outputs
+from chmig.geometry.draw import DrawError, Filler, load_template, nm, remove_outputs, write_layout
 from chmig.order import de_bruijn
 from chmig.rules.table import RuleError, RuleTable
 
@@ -216,25 +216,6 @@ def order_ports(ports):
     return signals + [shared[name] for name in SHARED if name in shared]
 
 
-def write_cell(layout, output, description):
-    output = Path(output)
-    sidecar = output.with_suffix(".json")
-    output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = output.with_name(output.stem + ".part.gds")
-    temporary_sidecar = sidecar.with_name(sidecar.name + ".part")
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    try:
-        layout.write(str(temporary), options)
-        temporary_sidecar.write_text(json.dumps(description, indent=2) + "\n")
-        os.replace(temporary_sidecar, sidecar)
-        os.replace(temporary, output)
-    except BaseException:
-        for leftover in (temporary, temporary_sidecar, output, sidecar):
-            leftover.unlink(missing_ok=True)
-        raise
-
-
 def new_layout(name):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -254,7 +235,7 @@ def tile(template, table, stack, gds_dir, layer_map, output):
     ports = order_ports(library.place(top, slices, 0, width, False))
     top.shapes(library.layer("BOUND")).insert(db.Box(0, 0, width, height))
 
-    write_cell(layout, output, {
+    write_layout(layout, output, {
         "cell": name,
         "template": template["name"],
         "rule_set": table.name,
@@ -287,7 +268,7 @@ def array(template, table, slice_names, gds_dir, layer_map, output):
     top.shapes(library.layer("BOUND")).insert(db.Box(0, 0, x, height))
 
     # each column's PC track is a piece of its own, as are the rails of each bit row
-    write_cell(layout, output, {
+    write_layout(layout, output, {
         "cell": name,
         "template": template["name"],
         "rule_set": table.name,
