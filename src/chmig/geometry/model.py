@@ -67,6 +67,16 @@ class Device:
         return ((left + right) / 2, (bottom + top) / 2)
 
 
+@dataclass(frozen=True)
+class Label:
+    """A port label in nm, on li1, met1, met2 or met3."""
+
+    name: str
+    metal: str
+    x: int
+    y: int
+
+
 @dataclass
 class SliceModel:
     cell: str
@@ -75,6 +85,8 @@ class SliceModel:
     rectangles: list
     devices: list
     nets: list
+    labels: list = ()
+    joined: tuple = ()
 
     def on(self, layer, net=None):
         return [rectangle for rectangle in self.rectangles
@@ -425,8 +437,10 @@ class Loader:
 
         ports = [port.name for port in self.port_file.ports]
         others = sorted({name for name in names.values() if name not in ports}, key=lambda name: int(name[1:]))
+        labels = [Label(name, metal, self.nm(point.x), self.nm(point.y))
+                  for name in sorted(self.labels.found) for metal, _, point in self.labels.found[name]]
         return SliceModel(self.port_file.cell, boundary, list(self.port_file.ports), rectangles, devices,
-                          ports + others)
+                          ports + others, labels, self.port_file.joined)
 
 
 def load_slice(gds_path, port_file_path, layer_map_path):

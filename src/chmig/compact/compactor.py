@@ -1,0 +1,516 @@
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from chmig.compact.graph import GRID, ConstraintGraph, InfeasibleError, chain_text
+from chmig.compact.rulebook import (ACTIVE, CROSS_SPACINGS, CUTS, DIFF_CUTS, ENCLOSURES, LAYER_GROUP, LICON,
+                                    TAP_CUTS, RuleBook, snap_up)
+from chmig.compact.sweep import visible_pairs
+
+LAYER_KINDS = {"POLY": "poly", "LI": "li", "MCON": "mcon", "MET1": "m1", "VIA1": "via1", "MET2": "m2",
+               "VIA2": "via2", "MET3": "m3", "NWELL": "nwell"}
+KIND_LAYERS = {"ndiff": "DIFF", "pdiff": "DIFF", "nfet": "DIFF", "pfet": "DIFF", "psd": "TAP", "nsd": "TAP"} | {
+    kind: "CONT" for kind in LICON} | {kind: layer for layer, kind in LAYER_KINDS.items()}
+
+# written again after compaction, never moved
+DERIVED = ("NSDM", "PSDM", "NPC", "STDCELL")
+
+# the layers a cut joins, below and above
+CUT_LAYERS = {"ndc": ("ndiff", "li"), "pdc": ("pdiff", "li"), "psc": ("psd", "li"), "nsc": ("nsd", "li"),
+              "pc": ("poly", "li"), "mcon": ("li", "m1"), "via1": ("m1", "m2"), "via2": ("m2", "m3")}
+
+AXES = {"x": (0, 2, 1, 3), "y": (1, 3, 0, 2)}
+LOW, HIGH = "lo", "hi"
+EDGE_LOW, EDGE_HIGH = "edge lo", "edge hi"
+
+
+class CompactError(Exception):
+    pass
+
+
+@dataclass
+class Shape:
+    number: int
+    kind: str
+    net: str
+    box: list
+    device: str = None
+    role: str = None
+    island: int = None
+
+    @property
+    def layer(self):
+        return KIND_LAYERS[self.kind]
+
+    def span(self, axis):
+        low, high, _, _ = AXES[axis]
+        return self.box[low], self.box[high]
+
+    def across(self, axis):
+        _, _, low, high = AXES[axis]
+        return self.box[low], self.box[high]
+
+
+@dataclass
+class Frame:
+    """What the target template fixes: pitch, power-clock track, rails and the grids."""
+
+    pitch: int
+    width_grid: int
+    pc_layer: str
+    pc_x: int
+    pc_width: int
+    rail_width: int
+    met2_pitch: int
+    met2_offset: int
+
+
+@dataclass
+class Change:
+    device: str
+    rule: str
+    before: int
+    after: int
+
+
+@dataclass
+class Result:
+    shapes: list
+    width: int
+    height: int
+    changes: list
+    passes: int
+    graph_sizes: list = field(default_factory=list)
+
+
+def gap(first, second):
+    """Distance between two spans, negative where they overlap."""
+    return max(first[0], second[0]) - min(first[1], second[1])
+
+
+def touches(first, second):
+    """Shapes that overlap or share a stretch of edge."""
+    return all(gap(first.span(axis), second.span(axis)) <= 0 for axis in "xy") and not (
+        gap(first.span("x"), second.span("x")) == 0 and gap(first.span("y"), second.span("y")) == 0)
+
+
+def contains(outer, inner, grow_x=0, grow_y=0):
+    return (outer.box[0] <= inner.box[0] - grow_x and outer.box[1] <= inner.box[1] - grow_y
+            and outer.box[2] >= inner.box[2] + grow_x and outer.box[3] >= inner.box[3] + grow_y)
+
+
+def near_pairs(shapes, reach):
+    """Pairs of shapes whose boxes lie at most reach apart on both axes, by a bucket grid."""
+    size = max(1000, 2 * reach)
+    buckets = defaultdict(list)
+    for shape in shapes:
+        left, bottom, right, top = shape.box
+        for column in range((left - reach) // size, (right + reach) // size + 1):
+            for row in range((bottom - reach) // size, (top + reach) // size + 1):
+                buckets[column, row].append(shape)
+    seen = set()
+    for members in buckets.values():
+        for position, first in enumerate(members):
+            for second in members[position + 1:]:
+                key = (min(first.number, second.number), max(first.number, second.number))
+                if key in seen:
+                    continue
+                if gap(first.span("x"), second.span("x")) <= reach and gap(first.span("y"), second.span("y")) <= reach:
+                    seen.add(key)
+                    yield (first, second) if first.number < second.number else (second, first)
+
+
+class Compactor:
+    """Per-axis compaction of one slice under a target rule table.
+
+    Each shape edge is a variable of a ConstraintGraph; x is solved first and then y, and the
+    pair is repeated until nothing moves or max_passes is reached.
+    """
+
+    def __init__(self, shapes, table, frame, boundary, max_passes=8):
+        self.shapes = shapes
+        self.boundary = tuple(boundary)
+        self.rules = RuleBook(table)
+        self.frame = frame
+        self.max_passes = max_passes
+        self.extent = {}
+        self.changes = []
+        self.by_kind = defaultdict(list)
+        for shape in shapes:
+            self.by_kind[shape.kind].append(shape)
+        self.gates = [shape for shape in shapes if shape.device]
+        self.size_devices()
+        self.choose_enclosures()
+        self.add_access()
+
+    # device sizing
+
+    def size_devices(self):
+        rules = self.rules
+        self.device_size = {}
+        for gate in self.gates:
+            current = gate.role
+            along = "x" if current == "x" else "y"
+            across = "y" if along == "x" else "x"
+            length = gate.span(along)[1] - gate.span(along)[0]
+            width = gate.span(across)[1] - gate.span(across)[0]
+            least_width = rules.fet_width(gate.kind)
+            least_length = rules.gate_length()
+            new_width = max(width, least_width.value)
+            new_length = max(length, least_length.value)
+            if new_width != width:
+                self.changes.append(Change(gate.device, least_width.name, width, new_width))
+            if new_length != length:
+                self.changes.append(Change(gate.device, least_length.name, length, new_length))
+            self.device_size[gate.number] = {along: new_length, across: new_width}
+
+        # contact-to-gate spacing
+        spacing = rules.device["licon.11"]
+        for gate in self.gates:
+            along = gate.role
+            reported = False
+            for cut in self.by_kind["ndc"] + self.by_kind["pdc"]:
+                if gap(cut.span("y" if along == "x" else "x"), gate.span("y" if along == "x" else "x")) >= 0:
+                    continue
+                distance = gap(cut.span(along), gate.span(along))
+                if 0 <= distance < spacing and not reported:
+                    self.changes.append(Change(gate.device, "licon.11", distance, spacing))
+                    reported = True
+
+    # pin access
+
+    def add_access(self):
+        """A met1 landing pad on each signal pin, held clear of other met1 but never drawn.
+
+        The pad holds a via1 or an mcon with its met1 enclosures, long side across the met2
+        track, and is centred on the pin's cut; its x is put on a met2 track after the x solve.
+        """
+        via_every, via_axis = self.rules.enclosure("via1", "m1")
+        mcon_every, mcon_axis = self.rules.enclosure("mcon", "m1")
+        via, mcon = self.rules.cut("via1").value, self.rules.cut("mcon").value
+        self.pad_half = {"x": max(via // 2 + via_every.value, mcon // 2 + mcon_every.value),
+                         "y": max(via // 2 + via_axis.value, mcon // 2 + mcon_axis.value)}
+        self.access = {}
+        for pin in [shape for shape in self.shapes if shape.role == "pin"]:
+            cut = via if pin.kind == "m1" else mcon
+            x = (pin.box[0] + pin.box[2]) // 2 // GRID * GRID
+            y = (pin.box[1] + pin.box[3]) // 2 // GRID * GRID
+            box = [x - self.pad_half["x"], y - self.pad_half["y"], x + self.pad_half["x"], y + self.pad_half["y"]]
+            pad = Shape(len(self.shapes), "m1", pin.net, box, role="access")
+            self.shapes.append(pad)
+            self.by_kind["m1"].append(pad)
+            self.access[pad.number] = (pin, cut // 2)
+
+    # enclosures, each kept by one rectangle of the enclosing layer
+
+    def choose_enclosures(self):
+        """For each cut and enclosing layer, the rectangle that holds it and the axis of its greater rule."""
+        self.enclosures = []
+        inners = [shape for shape in self.shapes if any(pair[0] == shape.kind for pair in ENCLOSURES)]
+        for inner in inners:
+            for (kind, outer_kind) in ENCLOSURES:
+                if kind != inner.kind:
+                    continue
+                candidates = [outer for outer in self.by_kind[outer_kind]
+                              if contains(outer, inner) and outer.role != "access"]
+                if inner.kind in CUTS:
+                    candidates = [outer for outer in candidates if outer.net == inner.net or outer.net is None]
+                if not candidates:
+                    if inner.kind in CUTS:
+                        raise CompactError(f"{inner.kind} at {self.at(inner)} is not inside any {outer_kind}")
+                    continue
+                every, one_axis = self.rules.enclosure(inner.kind, outer_kind)
+
+                def score(outer):
+                    sides = {axis: min(inner.span(axis)[0] - outer.span(axis)[0],
+                                       outer.span(axis)[1] - inner.span(axis)[1]) for axis in "xy"}
+                    axis = max("xy", key=lambda name: (sides[name], name == "y"))
+                    return (min(sides[axis], one_axis.value), min(sides.values()), -outer.number), axis
+
+                best = max(candidates, key=lambda outer: score(outer)[0])
+                self.enclosures.append((inner, best, score(best)[1], every, one_axis))
+
+    def at(self, shape):
+        left, bottom, right, top = shape.box
+        return f"({left / 1000:.3f}, {bottom / 1000:.3f}) to ({right / 1000:.3f}, {top / 1000:.3f}) um"
+
+    # graph of one axis
+
+    def build(self, axis, right_edge=None):
+        rules = self.rules
+        frame = self.frame
+        graph = ConstraintGraph()
+        low_index, high_index, _, _ = AXES[axis]
+        shapes = self.shapes
+
+        def lo(shape):
+            return (shape.number, LOW)
+
+        def hi(shape):
+            return (shape.number, HIGH)
+
+        def edge(shape, side):
+            return lo(shape) if side == LOW else hi(shape)
+
+        graph.fix(EDGE_LOW, 0, "slice edge")
+        if axis == "y":
+            graph.fix(EDGE_HIGH, frame.pitch, "template pitch")
+        else:
+            graph.add_constraint(EDGE_LOW, EDGE_HIGH, frame.width_grid, "slice width grid")
+            if right_edge is not None:
+                graph.fix(EDGE_HIGH, right_edge, "slice width grid")
+        source_bound = self.bound[axis]
+
+        # sizes and edges
+        for shape in shapes:
+            low, high = shape.span(axis)
+            graph.add_variable(lo(shape))
+            graph.add_variable(hi(shape))
+            if shape.kind in CUTS:
+                rule = rules.cut(shape.kind)
+                graph.add_fixed(lo(shape), hi(shape), rule.value, rule.name)
+            elif shape.number in self.device_size:
+                size = self.device_size[shape.number][axis]
+                graph.add_fixed(lo(shape), hi(shape), size, "diff/tap.2" if axis != shape.role else "poly.1a")
+            elif shape.role == "rail" and axis == "y":
+                graph.add_fixed(lo(shape), hi(shape), frame.rail_width, "template rail width")
+            elif shape.role == "access":
+                half = self.pad_half[axis]
+                graph.add_fixed(lo(shape), hi(shape), 2 * half, "pin landing pad")
+                pin, cut_half = self.access[shape.number]
+                graph.add_constraint(lo(pin), lo(shape), cut_half - half, "pin holds its cut")
+                graph.add_constraint(hi(shape), hi(pin), cut_half - half, "pin holds its cut")
+            elif shape.role == "power clock" and axis == "x":
+                graph.fix(lo(shape), frame.pc_x - frame.pc_width // 2, "template power-clock track")
+                graph.fix(hi(shape), frame.pc_x + frame.pc_width // 2, "template power-clock track")
+            else:
+                rule = rules.width(shape.kind) if shape.kind in ("ndiff", "pdiff", "psd", "nsd", "poly", "li", "m1",
+                                                                  "m2", "m3", "nwell") else None
+                least = rule.value if rule else GRID
+                name = rule.name if rule else "width"
+                extra = self.extent.get((shape.number, axis))
+                if extra and extra[0] > least:
+                    least, name = extra
+                graph.add_constraint(lo(shape), hi(shape), least, name)
+
+            # slice edges: shapes drawn on an edge or at its margin stay there, the others keep
+            # at least half their spacing from it, so abutting slices keep the whole spacing
+            if shape.kind in ("nfet", "pfet"):
+                continue
+            margin = rules.margin(shape.kind)
+            held = shape.kind not in CUTS and shape.role != "access"
+            for gap_to_edge, first, second in ((low - source_bound[0], EDGE_LOW, lo(shape)),
+                                               (source_bound[1] - high, hi(shape), EDGE_HIGH)):
+                if gap_to_edge == 0:
+                    graph.add_fixed(first, second, 0, "slice edge")
+                elif held and gap_to_edge <= margin.value:
+                    graph.add_fixed(first, second, margin.value, margin.name)
+                else:
+                    graph.add_constraint(first, second, margin.value, margin.name)
+
+        # source and drain beyond each gate, along its current
+        for gate in self.gates:
+            if gate.role != axis:
+                continue
+            for diffusion in self.by_kind["ndiff" if gate.kind == "nfet" else "pdiff"]:
+                if touches(gate, diffusion) and gap(gate.span(axis), diffusion.span(axis)) == 0:
+                    rule = rules.source_drain(diffusion.kind, gate.kind)
+                    graph.add_constraint(lo(diffusion), hi(diffusion), rule.value, rule.name)
+
+        # bonds: shapes that touch keep their order, and their equal edges stay equal
+        def keep_order(first, second, overlap_rule=None, extend=None):
+            for first_side in (LOW, HIGH):
+                for second_side in (LOW, HIGH):
+                    a = first.span(axis)[first_side == HIGH]
+                    b = second.span(axis)[second_side == HIGH]
+                    u, v = edge(first, first_side), edge(second, second_side)
+                    if a == b:
+                        graph.add_fixed(u, v, 0, "bond")
+                        continue
+                    if a > b:
+                        a, b, u, v = b, a, v, u
+                        low_side, high_side = second_side, first_side
+                    else:
+                        low_side, high_side = first_side, second_side
+                    distance = 0
+                    if low_side == LOW and high_side == HIGH and overlap_rule:
+                        # an overlap keeps at least the layer width, or what it had
+                        distance = min(b - a, overlap_rule.value)
+                        graph.add_constraint(u, v, distance, f"overlap {overlap_rule.name}")
+                        continue
+                    if extend and (u, v) in extend:
+                        rule = extend[(u, v)]
+                        graph.add_constraint(u, v, rule.value, rule.name)
+                        continue
+                    graph.add_constraint(u, v, distance, "order")
+
+        for first, second in near_pairs(shapes, 0):
+            if not touches(first, second) or "access" in (first.role, second.role):
+                continue
+            group_first, group_second = LAYER_GROUP.get(first.kind), LAYER_GROUP.get(second.kind)
+            kinds = {first.kind, second.kind}
+            if group_first == group_second and group_first not in ("licon", "mcon", "via1", "via2"):
+                if first.net == second.net or (group_first == "active" and kinds & {"nfet", "pfet"}):
+                    width = rules.width(first.kind) if first.kind in ("ndiff", "pdiff", "psd", "nsd", "poly", "li",
+                                                                       "m1", "m2", "m3", "nwell") else None
+                    keep_order(first, second, width)
+                    continue
+                raise CompactError(f"{first.kind} of net {first.net} at {self.at(first)} touches {second.kind} of "
+                                   f"net {second.net} at {self.at(second)}")
+            if kinds & {"nfet", "pfet"} and "poly" in kinds:
+                gate, poly = (first, second) if first.kind in ("nfet", "pfet") else (second, first)
+                extend = None
+                if axis != gate.role and contains(poly, gate):
+                    rule = rules.endcap(gate.kind)
+                    extend = {(lo(poly), lo(gate)): rule, (hi(gate), hi(poly)): rule}
+                keep_order(poly, gate, extend=extend)
+
+        # enclosures
+        for inner, outer, long_axis, every, one_axis in self.enclosures:
+            rule = one_axis if axis == long_axis else every
+            graph.add_constraint(lo(outer), lo(inner), rule.value, rule.name)
+            graph.add_constraint(hi(inner), hi(outer), rule.value, rule.name)
+
+        # spacing within one layer, to the nearest visible neighbour
+        groups = defaultdict(list)
+        for shape in shapes:
+            group = LAYER_GROUP.get(shape.kind)
+            if group:
+                groups[group].append(shape)
+        for group, members in groups.items():
+            spacing = max(rules.pair_spacing(a, b).value for a in {m.kind for m in members}
+                          for b in {m.kind for m in members})
+            pairs = visible_pairs([shape.box for shape in members], axis, spacing)
+            for first_index, second_index in pairs:
+                first, second = members[first_index], members[second_index]
+                if touches(first, second):
+                    continue
+                if group == "active" and first.island == second.island:
+                    continue
+                rule = rules.pair_spacing(first.kind, second.kind)
+                if gap(first.across(axis), second.across(axis)) >= rule.value:
+                    continue
+                graph.add_constraint(hi(first), lo(second), rule.value, rule.name)
+
+        # spacing between layers
+        for (kind_a, kind_b) in CROSS_SPACINGS:
+            members = self.by_kind[kind_a] + self.by_kind[kind_b]
+            if not self.by_kind[kind_a] or not self.by_kind[kind_b]:
+                continue
+            rule = rules.pair_spacing(kind_a, kind_b)
+            if rule is None:
+                continue
+            pairs = visible_pairs([shape.box for shape in members], axis, rule.value)
+            for first_index, second_index in pairs:
+                first, second = members[first_index], members[second_index]
+                if {first.kind, second.kind} != {kind_a, kind_b} or (kind_a == kind_b):
+                    continue
+                if touches(first, second) or gap(first.across(axis), second.across(axis)) >= rule.value:
+                    continue
+                graph.add_constraint(hi(first), lo(second), rule.value, rule.name)
+
+        return graph
+
+    # passes
+
+    def solve_axis(self, axis):
+        graph = self.build(axis)
+        try:
+            if axis == "y":
+                graph.solve()
+                positions = graph.spread()
+            else:
+                # pins go on met2 tracks first, and the width is then rounded up to its grid
+                tracks = self.pin_tracks(graph)
+                right = graph.positions()[EDGE_HIGH]
+                right = -(-right // self.frame.width_grid) * self.frame.width_grid
+                graph = self.build(axis, right_edge=right)
+                for number, track in tracks.items():
+                    graph.fix((number, LOW), track - self.pad_half["x"], "pin on met2 track")
+                positions = graph.solve()
+        except InfeasibleError as error:
+            raise CompactError(f"{axis} axis: {error}") from error
+        self.graph_sizes.append((axis, graph.graph.number_of_nodes(), graph.graph.number_of_edges()))
+        return positions
+
+    def pin_tracks(self, graph):
+        """The met2 track of each pin's landing pad: the first one that the pad can reach."""
+        frame = self.frame
+        half = self.pad_half["x"]
+        tracks = {}
+        for shape in self.shapes:
+            if shape.role != "access":
+                continue
+            low = graph.positions()[(shape.number, LOW)]
+            track = frame.met2_offset + max(0, -(-(low + half - frame.met2_offset) // frame.met2_pitch)) * frame.met2_pitch
+            verdict = graph.add_if_feasible((shape.number, LOW), "edge lo", half - track, "pin on met2 track")
+            while True:
+                if verdict:
+                    # the upper bound holds the pad; a lower one at the same place fixes it
+                    graph.add_constraint("edge lo", (shape.number, LOW), track - half, "pin on met2 track")
+                    tracks[shape.number] = track
+                    break
+                track += frame.met2_pitch
+                if track > graph.positions()[EDGE_HIGH] + 10 * frame.met2_pitch:
+                    raise CompactError(f"pin {shape.net} reaches no met2 track: {chain_text(verdict.links)}")
+                verdict = graph.add_if_feasible((shape.number, LOW), "edge lo", half - track, "pin on met2 track")
+        return tracks
+
+    def apply(self, axis, positions):
+        low_index, high_index, _, _ = AXES[axis]
+        moved = False
+        for shape in self.shapes:
+            new = (positions[(shape.number, LOW)], positions[(shape.number, HIGH)])
+            if (shape.box[low_index], shape.box[high_index]) != new:
+                moved = True
+                shape.box[low_index], shape.box[high_index] = new
+        edge = (positions.get(EDGE_LOW, 0), positions[EDGE_HIGH])
+        if self.bound[axis] != edge:
+            moved = True
+        self.bound[axis] = edge
+        return moved
+
+    def short_areas(self):
+        """Islands below their area rule; each gets a longer x extent on its widest rectangle."""
+        short = False
+        islands = defaultdict(list)
+        for shape in self.shapes:
+            if self.rules.area(shape.kind) and shape.role != "access":
+                islands[(shape.kind, shape.net)].append(shape)
+        for (kind, net), members in islands.items():
+            region = kdb.Region()
+            for shape in members:
+                region.insert(kdb.Box(*shape.box))
+            rule = self.rules.area(kind)
+            for polygon in region.merged().each():
+                area = polygon.area()
+                if area >= rule.value:
+                    continue
+                inside = [shape for shape in members if polygon.bbox().contains(kdb.Box(*shape.box).center())]
+                widest = max(inside, key=lambda shape: (shape.box[3] - shape.box[1], -shape.number))
+                height = widest.box[3] - widest.box[1]
+                length = widest.box[2] - widest.box[0] + snap_up(-(-(rule.value - area) // height))
+                self.extent[(widest.number, "x")] = (length, rule.name)
+                short = True
+        return short
+
+    def run(self):
+        left, bottom, right, top = self.boundary
+        self.bound = {"x": (left, right), "y": (bottom, top)}
+        self.graph_sizes = []
+        passes = 0
+        while True:
+            passes += 1
+            moved = False
+            for axis in "xy":
+                positions = self.solve_axis(axis)
+                moved = self.apply(axis, positions) or moved
+            short = self.short_areas()
+            if not moved and not short:
+                break
+            if passes >= self.max_passes:
+                if short:
+                    raise CompactError(f"area rules still short after {passes} passes")
+                break
+        return Result(self.shapes, self.bound["x"][1], self.bound["y"][1], self.changes, passes, self.graph_sizes)
