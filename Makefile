@@ -8,8 +8,9 @@ CHMIG := PYTHONPATH=$(CURDIR)/src $(PYTHON) -m chmig
 BUILD := build
 
 SLICES := buf pfal_and2
-TEMPLATES := source
-CELLS := $(foreach t,$(TEMPLATES),$(addsuffix __$(t),$(SLICES)))
+SOURCE_CELLS := $(addsuffix __source,$(SLICES))
+RELAXED_CELLS := $(addsuffix __relaxed,$(SLICES))
+CELLS := $(SOURCE_CELLS) $(RELAXED_CELLS)
 
 # the stacks of the template's [stacks] table; the base python reads it, because the venv may not exist yet
 STACKS := $(addsuffix __source,$(shell $(BASE_PYTHON) -c 'import tomllib; \
@@ -20,12 +21,21 @@ STACK_SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(STACKS)
 ARRAY_GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(ARRAYS)))
 ARRAY_SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(ARRAYS)))
 
-GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CELLS)))
-SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(CELLS)))
-LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(CELLS)))
+SOURCE_GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(SOURCE_CELLS)))
+RELAXED_GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(RELAXED_CELLS)))
+GDS := $(SOURCE_GDS) $(RELAXED_GDS)
+SOURCE_SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(SOURCE_CELLS)))
+RELAXED_SCHEMATICS := $(addprefix $(BUILD)/schematic/,$(addsuffix .spice,$(RELAXED_CELLS)))
+SCHEMATICS := $(SOURCE_SCHEMATICS) $(RELAXED_SCHEMATICS)
+SOURCE_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(SOURCE_CELLS)))
+RELAXED_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(RELAXED_CELLS)))
+LEFS := $(SOURCE_LEFS) $(RELAXED_LEFS)
+RETARGET_REPORTS := $(addprefix $(BUILD)/reports/retarget/,$(addsuffix .md,$(RELAXED_CELLS)))
+PITCH := $(BUILD)/reports/pitch.md
 TABLES := $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json $(BUILD)/rules/layermap.json
 RULE_SOURCES := $(addprefix src/chmig/rules/,reader.py table.py techfile.py)
 DRAW_SOURCES := $(wildcard src/chmig/geometry/*.py)
+COMPACT_SOURCES := $(wildcard src/chmig/compact/*.py) src/chmig/writers/lef.py src/chmig/connectivity.py src/chmig/slicefile.py
 
 CORNERS := tt ss
 EXTRACTED := $(addprefix $(BUILD)/extracted/,$(addsuffix .spice,$(CELLS)))
@@ -74,18 +84,35 @@ crosscheck: $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json rules/deck_names.
 	@$(call TIMED,$(CHMIG) crosscheck --tables $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json \
 	  --names rules/deck_names.toml -o $(CROSSCHECK) && cmp $(CROSSCHECK) reports/crosscheck.md,deck cross-check)
 
-layouts: $(GDS)
+layouts: $(GDS) $(PITCH)
 
-$(GDS): $(BUILD)/gds/%__source.gds: slices/%.py templates/source.toml $(BUILD)/rules/min_sc.json $(DRAW_SOURCES)
+$(SOURCE_GDS): $(BUILD)/gds/%__source.gds: slices/%.py templates/source.toml $(BUILD)/rules/min_sc.json $(DRAW_SOURCES)
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) slices/$*.py --template templates/source.toml \
 	  --rules $(BUILD)/rules/min_sc.json -o $@
 
+# the retargeter writes the GDS with its port file, the LEF and the report together
+$(RELAXED_GDS): $(BUILD)/gds/%__relaxed.gds: $(BUILD)/gds/%__source.gds templates/source.toml templates/relaxed.toml \
+  $(RELAXED) $(BUILD)/rules/layermap.json $(COMPACT_SOURCES) $(DRAW_SOURCES)
+	$(CHMIG) retarget $< --from templates/source.toml --to templates/relaxed.toml --rules $(BUILD)/rules \
+	  -o $(BUILD)/gds --lef-dir $(BUILD)/lef --report-dir $(BUILD)/reports/retarget
+$(RELAXED_LEFS) $(RETARGET_REPORTS): $(BUILD)/%: | $(RELAXED_GDS)
+	test -f $@
+
+# least pitch of every source slice under each table; the template must hold the relaxed ones
+$(PITCH): $(SOURCE_GDS) templates/source.toml $(TABLES) $(RELAXED) $(COMPACT_SOURCES)
+	$(CHMIG) min-pitch $(SOURCE_GDS) --template templates/source.toml --rules $(BUILD)/rules -o $@
+
 schematics: $(SCHEMATICS)
 
-$(SCHEMATICS): $(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/%.sym schematics/size.py $(BUILD)/rules/min_sc.json
+$(SOURCE_SCHEMATICS): $(BUILD)/schematic/%__source.spice: schematics/%.sch schematics/%.sym schematics/size.py $(BUILD)/rules/min_sc.json
 	$(MAKE) --no-print-directory -f schematics/netlist.mk SLICE=$* OUT=$(BUILD)/schematic/xschem
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) schematics/size.py $(BUILD)/schematic/xschem/$*.spice \
 	  --rules $(BUILD)/rules/min_sc.json --cell $*__source -o $@
+
+# the relaxed netlist is sized from the xschem netlist that the source rule writes
+$(RELAXED_SCHEMATICS): $(BUILD)/schematic/%__relaxed.spice: $(BUILD)/schematic/%__source.spice schematics/size.py $(RELAXED)
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) schematics/size.py $(BUILD)/schematic/xschem/$*.spice \
+	  --rules $(RELAXED) --cell $*__relaxed -o $@
 
 lef: $(LEFS)
 
@@ -101,23 +128,23 @@ $(STACK_BENCH): benches/stack_fourphase.py
 	$(BASE_PYTHON) benches/stack_fourphase.py -o $@
 
 # narrower bits are filled with rails, taps, wells and implants to the stack width
-$(STACK_GDS): $(BUILD)/gds/%__source.gds: templates/source.toml $(GDS) $(BUILD)/rules/min_sc.json $(DRAW_SOURCES) src/chmig/writers/stack.py
+$(STACK_GDS): $(BUILD)/gds/%__source.gds: templates/source.toml $(SOURCE_GDS) $(BUILD)/rules/min_sc.json $(DRAW_SOURCES) src/chmig/writers/stack.py
 	$(CHMIG) stack layout --template templates/source.toml --rules $(BUILD)/rules/min_sc.json --stack $* -o $@
 
-$(STACK_SCHEMATICS): $(BUILD)/schematic/%__source.spice: templates/source.toml $(SCHEMATICS) src/chmig/writers/stack.py
+$(STACK_SCHEMATICS): $(BUILD)/schematic/%__source.spice: templates/source.toml $(SOURCE_SCHEMATICS) src/chmig/writers/stack.py
 	$(CHMIG) stack netlist --template templates/source.toml --stack $* -o $@
 
 # every pair of slices side by side in both x mirrors, and each stack beside itself, for the DRC of abutment
-$(BUILD)/gds/abut__source.gds: templates/source.toml $(GDS) $(BUILD)/rules/min_sc.json $(DRAW_SOURCES) src/chmig/writers/stack.py
+$(BUILD)/gds/abut__source.gds: templates/source.toml $(SOURCE_GDS) $(BUILD)/rules/min_sc.json $(DRAW_SOURCES) src/chmig/writers/stack.py
 	$(CHMIG) stack array --template templates/source.toml --rules $(BUILD)/rules/min_sc.json --slices $(SLICES) -o $@
 
-$(BUILD)/schematic/abut__source.spice: templates/source.toml $(SCHEMATICS) src/chmig/writers/stack.py
+$(BUILD)/schematic/abut__source.spice: templates/source.toml $(SOURCE_SCHEMATICS) src/chmig/writers/stack.py
 	$(CHMIG) stack array-netlist --template templates/source.toml --slices $(SLICES) -o $@
 
 # the port file is written with its layout, and the LEF rule needs it named as a target
 $(GDS:.gds=.json) $(STACK_GDS:.gds=.json) $(ARRAY_GDS:.gds=.json): %.json: %.gds ;
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py src/chmig/connectivity.py
+$(SOURCE_LEFS) $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS))): $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py src/chmig/connectivity.py
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
 
 $(BUILD)/lef/arrays/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py src/chmig/connectivity.py

@@ -8,6 +8,8 @@ COMMANDS = {
     "crosscheck": ("chmig.rules.crosscheck", "compare the rule tables with the kit's KLayout decks"),
     "lef": ("chmig.writers.lef", "write a LEF macro from a slice GDS"),
     "stack": ("chmig.writers.stack", "tile slices into a 4-bit stack or the abutment array, or write their netlists"),
+    "retarget": ("chmig.compact.retarget", "move a slice to another template's rules and pitch"),
+    "min-pitch": ("chmig.compact.pitch", "least pitch of every source slice under each rule table"),
     "pins": ("chmig.checks.pins", "find a via1 landing on the met2 grid for every signal pin"),
     "characterise": ("chmig.characterise.run", "measure a slice's safe ramp, or its arcs and constraints at a corner"),
     "liberty": ("chmig.characterise.liberty", "write one corner's Liberty library from the characterisation"),

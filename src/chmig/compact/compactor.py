@@ -26,7 +26,11 @@ EDGE_LOW, EDGE_HIGH = "edge lo", "edge hi"
 
 
 class CompactError(Exception):
-    pass
+    """A slice that cannot be compacted; infeasible holds the positive cycle when there is one."""
+
+    def __init__(self, message, infeasible=None):
+        super().__init__(message)
+        self.infeasible = infeasible
 
 
 @dataclass
@@ -131,6 +135,7 @@ class Compactor:
     def __init__(self, shapes, table, frame, boundary, max_passes=8):
         self.shapes = shapes
         self.boundary = tuple(boundary)
+        self.check_shapes()
         self.rules = RuleBook(table)
         self.frame = frame
         self.max_passes = max_passes
@@ -143,6 +148,37 @@ class Compactor:
         self.size_devices()
         self.choose_enclosures()
         self.add_access()
+
+    def check_shapes(self):
+        for shape in [None] + self.shapes:
+            box = self.boundary if shape is None else shape.box
+            what = "boundary" if shape is None else f"{shape.kind} shape {shape.number}"
+            if len(box) != 4 or any(isinstance(value, bool) or not isinstance(value, int) for value in box):
+                raise CompactError(f"{what}: {box!r} is not four whole nm values")
+            if box[0] >= box[2] or box[1] >= box[3]:
+                raise CompactError(f"{what}: {box!r} has no area")
+            if any(value % GRID for value in box):
+                raise CompactError(f"{what}: {box!r} is off the {GRID} nm grid")
+            if shape is None:
+                continue
+            if shape.kind not in KIND_LAYERS:
+                raise CompactError(f"{what}: unknown kind {shape.kind!r}")
+            if shape.device and shape.role not in ("x", "y"):
+                raise CompactError(f"{what}: gate {shape.device} needs its current direction, role x or y")
+            if shape.kind in ACTIVE and shape.island is None:
+                raise CompactError(f"{what}: diffusion without an island")
+
+        # shapes of one layer and different nets must not touch; the passes keep them apart
+        for first, second in near_pairs(self.shapes, 0):
+            group = LAYER_GROUP.get(first.kind)
+            if group != LAYER_GROUP.get(second.kind) or group in ("licon", "mcon", "via1", "via2"):
+                continue
+            if first.net == second.net or not touches(first, second):
+                continue
+            if group == "active" and {first.kind, second.kind} & {"nfet", "pfet"}:
+                continue
+            raise CompactError(f"{first.kind} of net {first.net} at {self.at(first)} touches {second.kind} of "
+                               f"net {second.net} at {self.at(second)}")
 
     # device sizing
 
@@ -167,16 +203,23 @@ class Compactor:
 
         # contact-to-gate spacing
         spacing = rules.device["licon.11"]
-        for gate in self.gates:
+        cuts = self.by_kind["ndc"] + self.by_kind["pdc"]
+        reported = set()
+        for first, second in near_pairs(self.gates + cuts, spacing):
+            gate, cut = (first, second) if first.device else (second, first)
+            if not gate.device or cut.device or gate.device in reported:
+                continue
             along = gate.role
-            reported = False
-            for cut in self.by_kind["ndc"] + self.by_kind["pdc"]:
-                if gap(cut.span("y" if along == "x" else "x"), gate.span("y" if along == "x" else "x")) >= 0:
-                    continue
-                distance = gap(cut.span(along), gate.span(along))
-                if 0 <= distance < spacing and not reported:
-                    self.changes.append(Change(gate.device, "licon.11", distance, spacing))
-                    reported = True
+            across = "y" if along == "x" else "x"
+            if gap(cut.span(across), gate.span(across)) >= 0:
+                continue
+            distance = gap(cut.span(along), gate.span(along))
+            if 0 <= distance < spacing:
+                self.changes.append(Change(gate.device, "licon.11", distance, spacing))
+                reported.add(gate.device)
+        order = {shape.device: number for number, shape in enumerate(self.gates)}
+        rank = {"diff/tap.2": 0, "poly.1a": 1, "licon.11": 2}
+        self.changes.sort(key=lambda change: (rank.get(change.rule, 3), order.get(change.device, 0)))
 
     # pin access
 
@@ -207,17 +250,22 @@ class Compactor:
     def choose_enclosures(self):
         """For each cut and enclosing layer, the rectangle that holds it and the axis of its greater rule."""
         self.enclosures = []
+        holders = defaultdict(list)
+        kinds = {kind for pair in ENCLOSURES for kind in pair}
+        for first, second in near_pairs([shape for shape in self.shapes if shape.kind in kinds], 0):
+            for inner, outer in ((first, second), (second, first)):
+                if (inner.kind, outer.kind) in ENCLOSURES and contains(outer, inner) and outer.role != "access":
+                    holders[inner.number, outer.kind].append(outer)
         inners = [shape for shape in self.shapes if any(pair[0] == shape.kind for pair in ENCLOSURES)]
         for inner in inners:
             for (kind, outer_kind) in ENCLOSURES:
                 if kind != inner.kind:
                     continue
-                candidates = [outer for outer in self.by_kind[outer_kind]
-                              if contains(outer, inner) and outer.role != "access"]
+                candidates = holders[inner.number, outer_kind]
                 if inner.kind in CUTS:
                     candidates = [outer for outer in candidates if outer.net == inner.net or outer.net is None]
                 if not candidates:
-                    if inner.kind in CUTS:
+                    if inner.kind in CUTS or outer_kind == "nwell":
                         raise CompactError(f"{inner.kind} at {self.at(inner)} is not inside any {outer_kind}")
                     continue
                 every, one_axis = self.rules.enclosure(inner.kind, outer_kind)
@@ -355,9 +403,7 @@ class Compactor:
                     width = rules.width(first.kind) if first.kind in ("ndiff", "pdiff", "psd", "nsd", "poly", "li",
                                                                        "m1", "m2", "m3", "nwell") else None
                     keep_order(first, second, width)
-                    continue
-                raise CompactError(f"{first.kind} of net {first.net} at {self.at(first)} touches {second.kind} of "
-                                   f"net {second.net} at {self.at(second)}")
+                continue
             if kinds & {"nfet", "pfet"} and "poly" in kinds:
                 gate, poly = (first, second) if first.kind in ("nfet", "pfet") else (second, first)
                 extend = None
@@ -430,7 +476,7 @@ class Compactor:
                     graph.fix((number, LOW), track - self.pad_half["x"], "pin on met2 track")
                 positions = graph.solve()
         except InfeasibleError as error:
-            raise CompactError(f"{axis} axis: {error}") from error
+            raise CompactError(f"{axis} axis: {error}", error) from error
         self.graph_sizes.append((axis, graph.graph.number_of_nodes(), graph.graph.number_of_edges()))
         return positions
 
@@ -453,7 +499,8 @@ class Compactor:
                     break
                 track += frame.met2_pitch
                 if track > graph.positions()[EDGE_HIGH] + 10 * frame.met2_pitch:
-                    raise CompactError(f"pin {shape.net} reaches no met2 track: {chain_text(verdict.links)}")
+                    raise CompactError(f"pin {shape.net} reaches no met2 track: {chain_text(verdict.links)}",
+                                       InfeasibleError(verdict.links))
                 verdict = graph.add_if_feasible((shape.number, LOW), "edge lo", half - track, "pin on met2 track")
         return tracks
 

@@ -1,0 +1,325 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from chmig.compact.compactor import KIND_LAYERS, LAYER_KINDS, CompactError, Compactor, Frame, Shape, near_pairs, touches
+from chmig.compact.derive import DeriveError, derive_layers
+from chmig.compact.graph import GRID
+from chmig.geometry.draw import DrawError, load_template, nm, remove_outputs, write_layout
+from chmig.geometry.model import LABEL_METALS, ModelError, load_layer_map, load_slice
+from chmig.rules.table import RuleError, RuleTable
+from chmig.slicefile import SliceFileError
+from chmig.writers.lef import write_lef
+
+METAL_KINDS = {"li1": "li", "met1": "m1", "met2": "m2", "met3": "m3"}
+PIN_KEYS = {"li": ("LIPIN", "LITXT"), "m1": ("MET1PIN", "MET1TXT"), "m2": ("MET2PIN", "MET2TXT"),
+            "m3": ("MET3PIN", "MET3TXT")}
+
+
+class RetargetError(Exception):
+    pass
+
+
+def frame_of(template):
+    rails = template["rails"]
+    track = template["power_clock"]
+    routing = template["routing"]
+    return Frame(
+        pitch=nm(template["pitch_um"]),
+        width_grid=nm(template["slice"]["width_grid_um"]),
+        pc_layer=track["layer"],
+        pc_x=nm(track["offset_um"]),
+        pc_width=nm(track["width_um"]),
+        rail_width=nm(rails["width_um"]),
+        met2_pitch=nm(routing["met2_pitch_um"]),
+        met2_offset=nm(routing["met2_offset_um"]),
+    )
+
+
+def region(rectangles):
+    found = kdb.Region()
+    for rectangle in rectangles:
+        found.insert(kdb.Box(*rectangle.box))
+    return found.merged()
+
+
+def classify(model):
+    """The slice model's rectangles as shapes of Magic types, with gates, islands and roles."""
+    nsdm = region(model.on("NSDM"))
+    psdm = region(model.on("PSDM"))
+    diff = region(model.on("DIFF"))
+    tap = region(model.on("TAP"))
+    poly = region(model.on("POLY"))
+    left, bottom, right, top = model.boundary
+
+    def under(implant, box, what):
+        inside = (kdb.Region(kdb.Box(*box)) - implant).is_empty()
+        return inside
+
+    def place(box):
+        return f"({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) um"
+
+    shapes = []
+
+    def add(kind, net, box, **extra):
+        shapes.append(Shape(len(shapes), kind, net, list(box), **extra))
+        return shapes[-1]
+
+    for rectangle in model.rectangles:
+        layer, box = rectangle.layer, rectangle.box
+        if layer in ("BOUND", "NSDM", "PSDM", "NPC", "STDCELL"):
+            continue
+        if layer == "DIFF":
+            if under(nsdm, box, "nsdm"):
+                kind = "ndiff"
+            elif under(psdm, box, "psdm"):
+                kind = "pdiff"
+            else:
+                raise RetargetError(f"diffusion at {place(box)} lies under neither nsdm nor psdm")
+        elif layer == "TAP":
+            if under(psdm, box, "psdm"):
+                kind = "psd"
+            elif under(nsdm, box, "nsdm"):
+                kind = "nsd"
+            else:
+                raise RetargetError(f"tap at {place(box)} lies under neither nsdm nor psdm")
+        elif layer == "CONT":
+            cut = kdb.Region(kdb.Box(*box))
+            if not (cut & poly).is_empty():
+                kind = "pc"
+            elif not (cut & diff).is_empty():
+                kind = "ndc" if under(nsdm, box, "nsdm") else "pdc"
+            elif not (cut & tap).is_empty():
+                kind = "psc" if under(psdm, box, "psdm") else "nsc"
+            else:
+                raise RetargetError(f"licon at {place(box)} lands on neither diffusion, tap nor poly")
+        elif layer in LAYER_KINDS:
+            kind = LAYER_KINDS[layer]
+        else:
+            raise RetargetError(f"no compaction rule for layer {layer} at {place(box)}")
+        add(kind, rectangle.net, box)
+
+    for device in model.devices:
+        add(device.kind, device.gate, device.box, device=device.name, role=device.current)
+
+    # diffusion islands: the pieces of one diffusion, joined through its gates
+    active = [shape for shape in shapes if KIND_LAYERS[shape.kind] in ("DIFF", "TAP")]
+    parent = {shape.number: shape.number for shape in active}
+
+    def root(number):
+        while parent[number] != number:
+            parent[number] = parent[parent[number]]
+            number = parent[number]
+        return number
+
+    for first, second in near_pairs(active, 0):
+        if touches(first, second):
+            parent[root(first.number)] = root(second.number)
+    for shape in active:
+        shape.island = root(shape.number)
+
+    # rails, the power-clock track and pins
+    for shape in shapes:
+        if shape.kind == "m1" and shape.net in ("VSS", "VDD") and shape.box[0] == left and shape.box[2] == right:
+            shape.role = "rail"
+        if shape.kind in ("m2", "m3") and shape.net == "PC" and shape.box[1] == bottom and shape.box[3] == top:
+            shape.role = "power clock"
+    signals = {port.name for port in model.ports if port.use == "SIGNAL"}
+    for label in model.labels:
+        if label.name not in signals:
+            continue
+        kind = METAL_KINDS[label.metal]
+        holders = [shape for shape in shapes if shape.kind == kind and shape.net == label.name
+                   and shape.box[0] <= label.x <= shape.box[2] and shape.box[1] <= label.y <= shape.box[3]]
+        if not holders:
+            raise RetargetError(f"label {label.name} at ({label.x / 1000:.3f}, {label.y / 1000:.3f}) um is on no "
+                                f"{label.metal} rectangle")
+        pin = max(holders, key=lambda shape: ((shape.box[2] - shape.box[0]) * (shape.box[3] - shape.box[1]),
+                                              -shape.number))
+        pin.role = "pin"
+    return shapes
+
+
+def label_shapes(model, shapes):
+    """For every port label, the shape it now sits on."""
+    placed = []
+    for label in model.labels:
+        kind = METAL_KINDS[label.metal]
+        holders = [shape for shape in shapes if shape.kind == kind and shape.net == label.name
+                   and shape.role != "access"]
+        if not holders:
+            raise RetargetError(f"port {label.name} has no {label.metal} left to carry its label")
+        if label.name in {port.name for port in model.ports if port.use == "SIGNAL"}:
+            holder = next(shape for shape in holders if shape.role == "pin")
+        else:
+            holder = max(holders, key=lambda shape: ((shape.box[2] - shape.box[0]) * (shape.box[3] - shape.box[1]),
+                                                     -shape.number))
+            if any(shape.role in ("rail", "power clock") for shape in holders):
+                holder = next(shape for shape in holders if shape.role in ("rail", "power clock"))
+        placed.append((label, holder))
+    return placed
+
+
+def cell_name(source_cell, template):
+    base = source_cell.rsplit("__", 1)[0]
+    return f"{base}__{template['name']}"
+
+
+def build_layout(model, result, derived, layer_map, name):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+
+    def layer(key):
+        return layout.layer(*layer_map[key])
+
+    by_layer = {}
+    for shape in result.shapes:
+        if shape.role == "access":
+            continue
+        by_layer.setdefault(KIND_LAYERS[shape.kind], kdb.Region()).insert(kdb.Box(*shape.box))
+    for key, shapes in derived.items():
+        for box in shapes:
+            by_layer.setdefault(key, kdb.Region()).insert(kdb.Box(*box))
+    for key in sorted(by_layer):
+        top.shapes(layer(key)).insert(by_layer[key].merged())
+    top.shapes(layer("BOUND")).insert(kdb.Box(0, 0, result.width, result.height))
+
+    for label, holder in label_shapes(model, result.shapes):
+        pin_key, text_key = PIN_KEYS[holder.kind]
+        box = kdb.Box(*holder.box)
+        top.shapes(layer(pin_key)).insert(box)
+        centre = box.center()
+        x = centre.x // GRID * GRID
+        y = centre.y // GRID * GRID
+        top.shapes(layer(text_key)).insert(kdb.Text(label.name, kdb.Trans(kdb.Point(x, y))))
+    return layout
+
+
+def derive(result, target_table):
+    shapes = {"ndiff": [], "pdiff": [], "ntap": [], "ptap": [], "poly_contacts": []}
+    for shape in result.shapes:
+        key = {"ndiff": "ndiff", "nfet": "ndiff", "pdiff": "pdiff", "pfet": "pdiff", "nsd": "ntap", "psd": "ptap",
+               "pc": "poly_contacts"}.get(shape.kind)
+        if key:
+            shapes[key].append(tuple(shape.box))
+    return derive_layers(shapes, (0, 0, result.width, result.height), target_table)
+
+
+def report_text(name, source, model, result, elapsed):
+    lines = [f"# {name}", "", f"Retargeted from {source} by `chmig retarget`.", ""]
+    source_width = model.boundary[2] - model.boundary[0]
+    source_height = model.boundary[3] - model.boundary[1]
+    lines += [
+        "| | width (um) | height (um) | area (um2) |",
+        "|---|---|---|---|",
+        f"| source | {source_width / 1000:.3f} | {source_height / 1000:.3f} | "
+        f"{source_width * source_height / 1e6:.3f} |",
+        f"| retargeted | {result.width / 1000:.3f} | {result.height / 1000:.3f} | "
+        f"{result.width * result.height / 1e6:.3f} |",
+        "",
+        "## Device changes",
+        "",
+    ]
+    if result.changes:
+        lines += ["| device | rule | before (um) | after (um) |", "|---|---|---|---|"]
+        for change in result.changes:
+            lines.append(f"| {change.device} | {change.rule} | {change.before / 1000:.3f} | {change.after / 1000:.3f} |")
+    else:
+        lines.append("No device changed its W, L or contact-to-gate spacing.")
+    lines += ["", "## Contacts", "", "Contacts are kept single; the redundancy pass is not built yet.", ""]
+    lines += [f"Compaction took {result.passes} passes of x then y."]
+    return "\n".join(lines) + "\n"
+
+
+def retarget(source_gds, source_template_path, target_template_path, rules_dir, layer_map_path, output_dir,
+             max_passes=8, lef_dir=None, report_dir=None):
+    source_gds = Path(source_gds)
+    output_dir = Path(output_dir)
+    source_template = load_template(source_template_path)
+    target = load_template(target_template_path)
+    port_path = source_gds.with_suffix(".json")
+    model = load_slice(source_gds, port_path, layer_map_path)
+    name = cell_name(model.cell, target)
+    gds = output_dir / f"{name}.gds"
+    lef = Path(lef_dir or output_dir) / f"{name}.lef"
+    report = Path(report_dir or output_dir) / f"{name}.md"
+
+    # earlier outputs go first, so a failed run leaves nothing to be judged
+    remove_outputs(gds)
+    for stale in (lef, report):
+        if stale.is_file():
+            stale.unlink()
+
+    if source_template["bit_direction"] != target["bit_direction"]:
+        raise RetargetError("a change of bit direction needs the pitch fitter, which is not built")
+    table = RuleTable.load(Path(rules_dir) / f"{target['rule_set']}.json")
+    layer_map = load_layer_map(layer_map_path)
+    started = time.process_time()
+    shapes = classify(model)
+    compactor = Compactor(shapes, table, frame_of(target), model.boundary, max_passes=max_passes)
+    result = compactor.run()
+    derived = derive(result, table)
+    layout = build_layout(model, result, derived, layer_map, name)
+    elapsed = time.process_time() - started
+
+    description = {
+        "cell": name,
+        "template": target["name"],
+        "rule_set": target["rule_set"],
+        "boundary_nm": [0, 0, result.width, result.height],
+        "ports": [{"name": port.name, "direction": port.direction, "use": port.use} for port in model.ports],
+    }
+    if model.joined:
+        description["joined"] = list(model.joined)
+    write_layout(layout, gds, description)
+    try:
+        lef.parent.mkdir(parents=True, exist_ok=True)
+        report.parent.mkdir(parents=True, exist_ok=True)
+        temporary = lef.with_name(lef.name + ".part")
+        write_lef(gds, gds.with_suffix(".json"), layer_map_path, temporary)
+        temporary.replace(lef)
+        temporary = report.with_name(report.name + ".part")
+        temporary.write_text(report_text(name, f"{model.cell} ({source_template['name']} template, "
+                                               f"{source_template['rule_set']} rules)", model, result, elapsed))
+        temporary.replace(report)
+    except BaseException:
+        remove_outputs(gds)
+        for leftover in (lef, report):
+            if leftover.is_file():
+                leftover.unlink()
+        raise
+    return name, result, elapsed
+
+
+def cli(argv):
+    parser = argparse.ArgumentParser(prog="chmig retarget",
+                                     description="move a slice to another template's rules and pitch")
+    parser.add_argument("gds", help="source slice layout, with its port file beside it")
+    parser.add_argument("--from", dest="source", required=True, help="template the slice was drawn on")
+    parser.add_argument("--to", dest="target", required=True, help="template to retarget to")
+    parser.add_argument("--rules", required=True, help="folder of the rule tables and layer map")
+    parser.add_argument("--passes", type=int, default=8, help="most x-then-y passes (default 8)")
+    parser.add_argument("-o", "--output", required=True, help="folder for the GDS and port file")
+    parser.add_argument("--lef-dir", help="folder for the LEF (default: the output folder)")
+    parser.add_argument("--report-dir", help="folder for the report (default: the output folder)")
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as exit:
+        return exit.code if isinstance(exit.code, int) else 2
+    if args.passes < 1:
+        print("chmig retarget: --passes must be at least 1", file=sys.stderr)
+        return 2
+    try:
+        name, result, elapsed = retarget(args.gds, args.source, args.target, args.rules,
+                                         Path(args.rules) / "layermap.json", args.output, args.passes,
+                                         args.lef_dir, args.report_dir)
+    except (RetargetError, CompactError, DeriveError, DrawError, RuleError, ModelError, SliceFileError) as error:
+        print(f"chmig retarget: {error}", file=sys.stderr)
+        return 1
+    print(f"chmig retarget: wrote {name} ({result.width / 1000:.3f} x {result.height / 1000:.3f} um, "
+          f"{len(result.changes)} device changes, {result.passes} passes, {elapsed:.2f} s)")
+    return 0
