@@ -2,9 +2,16 @@ import argparse
 import random
 import sys
 import time
+from pathlib import Path
 
+from chmig.compact.compactor import CompactError, Compactor, Shape
 from chmig.compact.graph import ORIGIN, ConstraintGraph, InfeasibleError
+from chmig.compact.retarget import frame_of
 from chmig.compact.sweep import visible_pairs
+from chmig.geometry.draw import DrawError, load_template
+from chmig.rules.table import RuleError, RuleTable
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SPACING = 140
 DOUBLING = 340
@@ -99,20 +106,153 @@ def measure(count, trials, seed):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Growth of the visibility sweep and constraint solve with layout size")
-    parser.add_argument("--sizes", type=int, nargs="+", default=[100, 1000, 10000])
-    parser.add_argument("--trials", type=int, default=200)
-    parser.add_argument("--seed", type=int, default=135)
-    options = parser.parse_args(argv)
+# synthetic slices: chains of nfets in three rows between the rails, in nm
+GATE_LENGTH = 150
+GATE_WIDTH = 420
+ENDCAP = 140
+END_PIECE = 300
+INNER_PIECE = 280
+CHAIN_GAP = 400
+ROW_BOTTOMS = (800, 1900, 3000)
 
-    rows = [measure(count, options.trials, options.seed) for count in options.sizes]
+
+def slice_shapes(count, frame, seed):
+    """About count rectangles: chains of one to four gates, each with its own nets, and both rails."""
+    rng = random.Random(seed)
+    shapes = []
+
+    def add(kind, net, box, **extra):
+        shapes.append(Shape(len(shapes), kind, net, list(box), **extra))
+
+    cursor = [CHAIN_GAP] * len(ROW_BOTTOMS)
+    chain = 0
+    while len(shapes) < count - 2:
+        row = chain % len(ROW_BOTTOMS)
+        bottom = ROW_BOTTOMS[row]
+        top = bottom + GATE_WIDTH
+        x = cursor[row]
+        gates = rng.randint(1, 4)
+        for piece in range(gates + 1):
+            length = END_PIECE if piece in (0, gates) else INNER_PIECE
+            add("ndiff", f"c{chain}s{piece}", (x, bottom, x + length, top), island=chain)
+
+            # contact, li over it, and on some pieces mcon and a met1 pad. the first cut of a
+            # chain keeps licon.5c from its end, the others licon.11 from the gate before them
+            cut = x + (70 if piece == 0 else 55)
+            add("ndc", f"c{chain}s{piece}", (cut, bottom + 125, cut + 170, bottom + 295))
+            add("li", f"c{chain}s{piece}", (cut - 10, bottom + 10, cut + 180, bottom + 410))
+            if rng.random() < 0.5:
+                add("mcon", f"c{chain}s{piece}", (cut, bottom + 125, cut + 170, bottom + 295))
+                add("m1", f"c{chain}s{piece}", (cut - 40, bottom + 20, cut + 210, bottom + 400))
+            x += length
+
+            if piece < gates:
+                add("nfet", f"c{chain}g{piece}", (x, bottom, x + GATE_LENGTH, top), device=f"M{chain}_{piece}",
+                    role="x", island=chain)
+                add("poly", f"c{chain}g{piece}", (x, bottom - ENDCAP, x + GATE_LENGTH, top + ENDCAP))
+                x += GATE_LENGTH
+        cursor[row] = x + CHAIN_GAP
+        chain += 1
+
+    width = -(-max(cursor) // frame.width_grid) * frame.width_grid
+    add("m1", "VSS", (0, 0, width, frame.rail_width), role="rail")
+    add("m1", "VDD", (0, frame.pitch - frame.rail_width, width, frame.pitch), role="rail")
+    return shapes, (0, 0, width, frame.pitch)
+
+
+class TimedCompactor(Compactor):
+    """Compactor that adds up the time spent building graphs and moving shapes between solves."""
+
+    builds = 0
+    build_time = 0.0
+    other_time = 0.0
+
+    def build(self, axis, right_edge=None):
+        start = time.perf_counter()
+        graph = super().build(axis, right_edge)
+        self.build_time += time.perf_counter() - start
+        self.builds += 1
+        return graph
+
+    def apply(self, axis, positions):
+        start = time.perf_counter()
+        moved = super().apply(axis, positions)
+        self.other_time += time.perf_counter() - start
+        return moved
+
+    def short_areas(self):
+        start = time.perf_counter()
+        short = super().short_areas()
+        self.other_time += time.perf_counter() - start
+        return short
+
+
+def compact(count, table, frame, passes, seed):
+    shapes, boundary = slice_shapes(count, frame, seed)
+    rectangles = len(shapes)
+    compactor, setup_time = timed(lambda: TimedCompactor(shapes, table, frame, boundary, max_passes=passes))
+    result, run_time = timed(compactor.run)
+    sizes = {axis: (nodes, edges) for axis, nodes, edges in compactor.graph_sizes}
+
+    # the solve is what is left of the run, one x and one y solve a pass
+    solve_time = run_time - compactor.build_time - compactor.other_time
+    return {
+        "rects": rectangles,
+        "passes": result.passes,
+        "x nodes": sizes["x"][0],
+        "x edges": sizes["x"][1],
+        "y nodes": sizes["y"][0],
+        "y edges": sizes["y"][1],
+        "setup s": setup_time,
+        "build s": compactor.build_time,
+        "solve s": solve_time,
+        "other s": compactor.other_time,
+        "build us/rect": 1e6 * compactor.build_time / compactor.builds / rectangles,
+        "solve us/rect": 1e6 * solve_time / (2 * result.passes) / rectangles,
+        "width um": f"{boundary[2] / 1000:.2f} -> {result.width / 1000:.2f}",
+    }
+
+
+def print_table(rows):
     columns = list(rows[0])
     cells = [[f"{row[key]:.3f}" if isinstance(row[key], float) else str(row[key]) for key in columns] for row in rows]
     widths = [max(len(key), *(len(line[number]) for line in cells)) for number, key in enumerate(columns)]
     print("  ".join(key.rjust(width) for key, width in zip(columns, widths)))
     for line in cells:
         print("  ".join(cell.rjust(width) for cell, width in zip(line, widths)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Growth of the visibility sweep, constraint solve and slice compaction with layout size")
+    parser.add_argument("--sizes", type=int, nargs="+", default=[100, 1000, 10000])
+    parser.add_argument("--trials", type=int, default=200)
+    parser.add_argument("--seed", type=int, default=135)
+    parser.add_argument("--table", type=Path, default=ROOT / "build" / "rules" / "relaxed.json")
+    parser.add_argument("--template", type=Path, default=ROOT / "templates" / "relaxed.toml")
+    parser.add_argument("--passes", type=int, default=8, help="most x-then-y passes of the compactor")
+    options = parser.parse_args(argv)
+    if options.passes < 1:
+        parser.error("--passes must be at least 1")
+    if min(options.sizes) < ROWS:
+        parser.error(f"every size must be at least {ROWS} boxes")
+
+    try:
+        table = RuleTable.load(options.table)
+        frame = frame_of(load_template(options.template))
+    except (RuleError, DrawError) as error:
+        print(f"compact_scaling: {error}", file=sys.stderr)
+        return 1
+
+    print("constraint graph alone")
+    print_table([measure(count, options.trials, options.seed) for count in options.sizes])
+    print()
+    print(f"compaction of synthetic slices under {table.name} rules")
+    try:
+        print_table([compact(count, table, frame, options.passes, options.seed) for count in options.sizes])
+    except (CompactError, RuleError) as error:
+        print(f"compact_scaling: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

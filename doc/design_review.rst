@@ -46,8 +46,12 @@ First review
      - The 81/4 marker is drawn over the whole slice exactly when the table is
        ``min_sc``, whatever devices are found.
      - ``Slice.finish`` draws the marker from the table name, and
-       ``tests/test_draw.py`` checks it. The retarget and its fault are not
-       built yet (``chmig:fault:standardc_boundary``).
+       ``tests/test_draw.py`` checks it. ``derive_layers`` writes it the same
+       way after a retarget (``tests/test_derive.py``), and
+       ``tests/test_retarget.py`` finds no marker on ``buf__relaxed`` and the
+       whole boundary on a retarget into a ``min_sc`` template.
+       ``[[fault]] standardc_boundary`` keeps the ``min_sc`` device values in
+       the rule book and must fail ``drc`` on ``pfal_and2__relaxed``.
    * - R3
      - With the n-well derived after compaction, facing n and p drains drawn
        0.52 um apart are pulled to 0.27 um, and the well ends 0.09 um from
@@ -57,7 +61,14 @@ First review
        .11, nwell.1 and nwell.2a.
      - The generator draws the n-well as a template band and ``Row`` refuses a
        pitch where diff/tap.9 or nwell.1 fails (``tests/test_draw.py``). The
-       compactor is not built yet (``chmig:tool:compactor``).
+       compactor moves the n-well as a drawn layer:
+       ``tests/test_compactor.py`` fits facing ndiff and pdiff at exactly
+       diff/tap.9 plus diff/tap.8 (0.52 um under ``min_sc``, 0.545 um under
+       ``relaxed``) and fails 5 nm below with both rule names on the chain
+       (``test_facing_diffusions_fit_at_well_spacing``,
+       ``test_facing_diffusions_one_step_short_name_well_rules``), and keeps
+       nwell.1 around a lone pfet
+       (``test_well_around_a_lone_pfet_keeps_well_width``).
    * - R4
      - A source drawn with no slack along the bit direction cannot be
        retargeted to ``relaxed`` at the same pitch, nor to ``tight`` one
@@ -66,10 +77,15 @@ First review
      - ``chmig min-pitch`` gives each slice's least pitch per table, and the
        template pitches follow from it. Tests retarget into the exact least
        pitch and 5 nm less.
-     - The source pitch (4.60 um, raised from 4.14 um so that
-       ``pfal_and2`` with its discharge network routes, see P10) is an
-       estimate stated in ``templates/source.toml``. ``chmig min-pitch`` is
-       not built yet (``chmig:tool:min_pitch``).
+     - ``chmig min-pitch`` writes ``reports/pitch.md`` and fails when a
+       relaxed least pitch is above the template pitch. With single contacts
+       the relaxed least pitches are 3.320 um (``buf``) and 4.060 um
+       (``pfal_and2``), below the source pitch of 4.60 um, which routing sets
+       (P10). ``tests/test_retarget.py`` retargets ``pfal_and2`` into its
+       exact least pitch and 5 nm less, which stops with the chain and leaves
+       no file, and runs ``chmig min-pitch`` on a template at that pitch and
+       5 nm below it. The least pitch with doubled contacts waits for the
+       redundancy pass (``chmig:tool:min_pitch``).
    * - R5
      - Names with several values (poly.8, licon.11, diff/tap.2) break a
        name-only cross-check, and a cut given a margin trips the deck's
@@ -107,10 +123,13 @@ First review
      - high
      - The reader takes ``area`` lines (met1.6, li.6, met2.6), the drawing
        library refuses any met1 or li island below its area rule, and the
-       compactor will bound each island's extent.
+       compactor bounds each island's extent after every pass.
      - ``tests/test_draw.py`` writes a 0.0830 um2 met1 pad and refuses a
-       0.0825 um2 one (the same for li.6). The compactor bound is not built
-       yet (``chmig:tool:compactor``).
+       0.0825 um2 one (the same for li.6). ``tests/test_compactor.py`` grows a
+       single-mcon pad to met1.6 of the target table by less than one grid
+       step (``test_single_mcon_pad_grows_to_met1_area``) and leaves a pad
+       above the rule at its area
+       (``test_pad_above_met1_area_keeps_its_area``).
    * - R8
      - About 4,900 characterisation runs at 6.4 to 8.1 s each (most of it
        loading the combined model library) take about 3 hours on 2 cores.
@@ -135,8 +154,16 @@ First review
        solve on 1,000 random systems in ``tests/test_compact_graph.py``, and
        ``sweep.py`` makes spacing edges only to the nearest visible
        neighbour. ``benches/compact_scaling.py`` gave 2.4 pairs per box and
-       0.2 to 0.7 ms a trial at slice sizes on the commit that added it. The
-       redundancy pass itself is not built yet (``chmig:tool:contacts``).
+       0.2 to 0.7 ms a trial at slice sizes on the commit that added it. Its
+       compaction of synthetic slices of 109, 1,017 and 10,006 rectangles
+       under the relaxed table made about 10 graph edges per rectangle on
+       each axis and spent 0.24, 0.26 and 0.27 ms a rectangle building
+       constraints, on the commit that built the compactor. Profiling the
+       10,006-rectangle case found a loop over every gate and diffusion, a
+       sweep that scanned every passed box, and a solve order that stalled at
+       the zero-weight cycles of touching shapes; mended, that case went from
+       163 s to 29 s in runs that are not kept. The redundancy pass itself is
+       not built yet (``chmig:tool:contacts``).
    * - R10
      - Sign-off of 30 slices and 20 to 30 stacks with faults that rebuild the
        whole library outgrows the 60-minute CI.
@@ -203,7 +230,10 @@ others wait for parts that are not built yet.
        ``tests/test_draw.py``, and the mixed stack ``mixed__source`` (pfal_and2,
        buf, pfal_and2, buf) passes drc, lvs and lef in
        ``signoff/stacks.toml``. pc_strap is not drawn yet, so the stack lacks
-       it (``chmig:stack:mixed``), and ``chmig min-pitch`` is not built.
+       it (``chmig:stack:mixed``). The compactor holds every shape that is
+       not drawn on an edge at least half its spacing from it, in
+       ``chmig min-pitch`` too, and the derived implants and NPC are carried
+       onto an edge they end closer to than their spacing (C1).
    * - S4
      - The retargeted layout source and the GDS come from two writers, so a
        fault in the source writer is never seen by a check that reads GDS.
@@ -408,3 +438,73 @@ change, who reported V1 to V5.
        ``doc/slices.rst`` and the README, and the Liberty carries the new
        capacitances.
      - ``reports/characterisation.md`` (pin capacitance).
+
+Review of the retargeter
+------------------------
+
+These faults were found while the compactor and the derived layers were
+built, by their tests, by probes on composed arrangements and by planting the
+two compactor faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A derived implant or NPC shape that ends at half its spacing from the
+       slice edge, as the half-spacing margin allows, faces the carried shape
+       of a neighbour abutted without mirroring across half the spacing
+       (two nsdm.1 errors of the kit's KLayout deck on a row of retargeted
+       ``pfal_and2`` then ``buf``, and npc.2, nsdm.1 and psdm.1 on plain pairs
+       of the source slices with derived layers in place of the drawn ones,
+       in probe runs that are not kept).
+     - high
+     - A derived shape is carried onto the edge whenever it ends closer to it
+       than the whole spacing.
+     - ``tests/test_derive.py`` (``test_plain_abutment_keeps_the_spacing``,
+       and shapes 5 nm inside and outside the spacing on every side). No
+       relaxed stack or array is tiled yet (``chmig:stack:relaxed``).
+   * - C2
+     - The compactor refused shapes of one layer and different nets that
+       touch in every pass, so a compactor bug that merges two nets stopped
+       the build and never reached LVS, and the poly-merge fault was a crash
+       rather than a catch.
+     - medium
+     - Touching shapes of different nets are refused once, on the input. The
+       passes keep them apart by construction and a merge is left to LVS.
+     - ``[[fault]] poly_merge`` must fail ``lvs`` on ``pfal_and2__relaxed``;
+       ``tests/test_compactor.py`` refuses touching li, met1, poly and
+       ndiff against pdiff on the input.
+   * - C3
+     - An unknown kind, a box without area or off the grid, an off-grid
+       overlap and a gate without its current direction crashed with an
+       unrelated exception or were compacted without a word; a pdiff outside
+       every n-well rectangle got no diff/tap.8 constraint.
+     - medium
+     - ``Compactor`` checks every shape first, and a pdiff, pfet or n-tap in
+       no n-well rectangle stops the run like a cut in no enclosing shape.
+     - ``tests/test_compactor.py`` (``test_wrong_input_is_refused``).
+   * - C4
+     - The y pass spreads the slack of a fixed pitch over every variable, so
+       a shape with only a lower bound on its size grows as well as its gaps
+       (a 0.4 um li became 1.59 um tall in a test at 4.60 um).
+     - low
+     - None yet. The grown shapes are legal and the slices pass DRC, LVS and
+       the arcs; the spread that keeps sizes belongs to the pitch fitter
+       (``chmig:tool:pitch_fitter``).
+     - ``doc/retarget.rst`` states it.
+   * - C5
+     - The derivation is given no diffusion contacts, so an NPC bridge that
+       closes a gap between two poly contacts is not checked against licon.4
+       (0.09 um from a diffusion contact), and holes in an implant wider than
+       its spacing are not filled as Magic's own output fills them.
+     - low
+     - None yet. An NPC island around one poly contact keeps licon.14
+       (0.19 um) from diffusion, and the kit's DRC judges every written slice.
+     - ``signoff run signoff/slices.toml`` (drc on both relaxed slices);
+       ``doc/retarget.rst`` states the limit.

@@ -52,7 +52,7 @@ def sources(rules, tmp_path_factory):
 def least(rules, sources):
     model = load_slice(sources["pfal_and2"], sources["pfal_and2"].with_suffix(".json"), rules / "layermap.json")
     frame = retarget.frame_of(load_template(RELAXED))
-    return pitch.least_pitch(model, RuleTable.load(rules / "relaxed.json"), frame)
+    return pitch.least_pitch([model], RuleTable.load(rules / "relaxed.json"), frame)
 
 
 def template_at(tmp_path, pitch_nm):
@@ -188,3 +188,29 @@ def test_missing_source_is_refused(rules, tmp_path, capsys):
     status, printed = run(tmp_path / "nothing__source.gds", RELAXED, rules, tmp_path, capsys)
     assert status == 1
     assert "chmig retarget:" in printed.err
+
+
+def row_parts(model):
+    """y spans of the shapes drawn from the left edge to the right one, by layer and net."""
+    right = model.boundary[2]
+    return sorted((rectangle.layer, rectangle.net or "", rectangle.bottom, rectangle.top)
+                  for rectangle in model.rectangles
+                  if rectangle.left == 0 and rectangle.right == right and rectangle.layer not in ("BOUND",))
+
+
+def test_slices_retargeted_together_share_their_row(rules, sources, tmp_path, capsys):
+    argv = [str(sources["buf"]), str(sources["pfal_and2"]), "--from", str(SOURCE), "--to", str(RELAXED),
+            "--rules", str(rules), "-o", str(tmp_path)]
+    assert retarget.cli(argv) == 0, capsys.readouterr().err
+    models = [load_slice(tmp_path / f"{name}__relaxed.gds", tmp_path / f"{name}__relaxed.json", rules / "layermap.json")
+              for name in ("buf", "pfal_and2")]
+    parts = [[part for part in row_parts(model) if part[0] in ("NWELL", "LI", "MET1")] for model in models]
+    assert parts[0] == parts[1]
+    assert {part[0] for part in parts[0]} == {"NWELL", "LI", "MET1"}
+
+
+def test_a_slice_given_twice_is_refused(rules, sources, tmp_path, capsys):
+    argv = [str(sources["buf"]), str(sources["buf"]), "--from", str(SOURCE), "--to", str(RELAXED),
+            "--rules", str(rules), "-o", str(tmp_path)]
+    assert retarget.cli(argv) == 1
+    assert "given twice" in capsys.readouterr().err

@@ -3,8 +3,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from chmig.compact.graph import GRID, ConstraintGraph, InfeasibleError, chain_text
-from chmig.compact.rulebook import (ACTIVE, CROSS_SPACINGS, CUTS, DIFF_CUTS, ENCLOSURES, LAYER_GROUP, LICON,
+from chmig.compact.graph import GRID, ORIGIN, ORIGIN_RULE, ConstraintGraph, InfeasibleError, chain_text
+from chmig.compact.rulebook import (ACTIVE, CROSS_SPACINGS, CUTS, DIFF_CUTS, DIFFUSION, ENCLOSURES, LAYER_GROUP, LICON,
                                     TAP_CUTS, RuleBook, snap_up)
 from chmig.compact.sweep import visible_pairs
 
@@ -358,13 +358,14 @@ class Compactor:
                     graph.add_constraint(first, second, margin.value, margin.name)
 
         # source and drain beyond each gate, along its current
-        for gate in self.gates:
-            if gate.role != axis:
+        gates = [gate for gate in self.gates if gate.role == axis]
+        for first, second in near_pairs(gates + self.by_kind["ndiff"] + self.by_kind["pdiff"], 0):
+            gate, diffusion = (first, second) if first.device else (second, first)
+            if not gate.device or diffusion.device or diffusion.kind != DIFFUSION[gate.kind]:
                 continue
-            for diffusion in self.by_kind["ndiff" if gate.kind == "nfet" else "pdiff"]:
-                if touches(gate, diffusion) and gap(gate.span(axis), diffusion.span(axis)) == 0:
-                    rule = rules.source_drain(diffusion.kind, gate.kind)
-                    graph.add_constraint(lo(diffusion), hi(diffusion), rule.value, rule.name)
+            if touches(gate, diffusion) and gap(gate.span(axis), diffusion.span(axis)) == 0:
+                rule = rules.source_drain(diffusion.kind, gate.kind)
+                graph.add_constraint(lo(diffusion), hi(diffusion), rule.value, rule.name)
 
         # bonds: shapes that touch keep their order, and their equal edges stay equal
         def keep_order(first, second, overlap_rule=None, extend=None):
@@ -460,24 +461,18 @@ class Compactor:
 
     # passes
 
-    def solve_axis(self, axis):
-        graph = self.build(axis)
+    def solve_x(self):
+        """Least x positions; pins go on met2 tracks first, and the width is then rounded up to its grid."""
+        graph = self.build("x")
         try:
-            if axis == "y":
-                graph.solve()
-                positions = graph.spread()
-            else:
-                # pins go on met2 tracks first, and the width is then rounded up to its grid
-                tracks = self.pin_tracks(graph)
-                right = graph.positions()[EDGE_HIGH]
-                right = -(-right // self.frame.width_grid) * self.frame.width_grid
-                graph = self.build(axis, right_edge=right)
-                for number, track in tracks.items():
-                    graph.fix((number, LOW), track - self.pad_half["x"], "pin on met2 track")
-                positions = graph.solve()
+            tracks = self.pin_tracks(graph)
+            right = graph.positions()[EDGE_HIGH]
+            right = -(-right // self.frame.width_grid) * self.frame.width_grid
+            graph.fix(EDGE_HIGH, right, "slice width grid")
+            positions = graph.solve()
         except InfeasibleError as error:
-            raise CompactError(f"{axis} axis: {error}", error) from error
-        self.graph_sizes.append((axis, graph.graph.number_of_nodes(), graph.graph.number_of_edges()))
+            raise CompactError(f"x axis: {error}", error) from error
+        self.graph_sizes.append(("x", graph.graph.number_of_nodes(), graph.graph.number_of_edges()))
         return positions
 
     def pin_tracks(self, graph):
@@ -542,22 +537,90 @@ class Compactor:
                 short = True
         return short
 
-    def run(self):
+    def row_edges(self):
+        """y edges of the shapes drawn on an x edge (rails, li rails, n-well), keyed by their source place.
+
+        Slices of one template abut, so these edges must come out the same in every slice; the
+        source row puts them at the same place in every source slice.
+        """
+        left, _, right, _ = self.boundary
+        edges = {}
+        for shape in self.shapes:
+            if shape.kind in CUTS or shape.role == "access":
+                continue
+            if shape.box[0] != left and shape.box[2] != right:
+                continue
+            for side, value in ((LOW, shape.box[1]), (HIGH, shape.box[3])):
+                edges[(shape.number, side)] = ("row", shape.kind, shape.net, side, value)
+        return edges
+
+    def start(self):
         left, bottom, right, top = self.boundary
         self.bound = {"x": (left, right), "y": (bottom, top)}
         self.graph_sizes = []
-        passes = 0
-        while True:
-            passes += 1
-            moved = False
-            for axis in "xy":
-                positions = self.solve_axis(axis)
-                moved = self.apply(axis, positions) or moved
-            short = self.short_areas()
-            if not moved and not short:
-                break
-            if passes >= self.max_passes:
-                if short:
-                    raise CompactError(f"area rules still short after {passes} passes")
-                break
+        self.shared = self.row_edges()
+        self.shared[EDGE_LOW] = ("row", EDGE_LOW)
+        self.shared[EDGE_HIGH] = ("row", EDGE_HIGH)
+
+    def result(self, passes):
         return Result(self.shapes, self.bound["x"][1], self.bound["y"][1], self.changes, passes, self.graph_sizes)
+
+    def run(self):
+        return compact_row([self], self.max_passes)[0]
+
+
+def solve_row(compactors):
+    """One y solve over every slice of a row, with the row edges shared, spread over the pitch."""
+    joint = ConstraintGraph()
+    names = []
+    for number, compactor in enumerate(compactors):
+        graph = compactor.build("y")
+        compactor.graph_sizes.append(("y", graph.graph.number_of_nodes(), graph.graph.number_of_edges()))
+        shared = compactor.shared
+
+        def name(node, number=number, shared=shared):
+            if node is ORIGIN:
+                return node
+            return shared.get(node, (number, node))
+
+        names.append(name)
+        for link in graph.links():
+            if link.source is ORIGIN and link.rule == ORIGIN_RULE:
+                joint.add_variable(name(link.target))
+                continue
+            joint.add_constraint(name(link.source), name(link.target), link.distance, link.rule)
+    try:
+        joint.solve()
+        positions = joint.spread()
+    except InfeasibleError as error:
+        raise CompactError(f"y axis: {error}", error) from error
+    found = []
+    for compactor, name in zip(compactors, names):
+        nodes = [(shape.number, side) for shape in compactor.shapes for side in (LOW, HIGH)] + [EDGE_LOW, EDGE_HIGH]
+        found.append({node: positions[name(node)] for node in nodes})
+    return found
+
+
+def compact_row(compactors, max_passes=8):
+    """Compact slices that share a row: x one slice at a time, y over all of them together.
+
+    Returns one Result a slice.
+    """
+    for compactor in compactors:
+        compactor.start()
+    passes = 0
+    while True:
+        passes += 1
+        moved = False
+        for compactor in compactors:
+            moved = compactor.apply("x", compactor.solve_x()) or moved
+        for compactor, positions in zip(compactors, solve_row(compactors)):
+            moved = compactor.apply("y", positions) or moved
+        short = [compactor for compactor in compactors if compactor.short_areas()]
+        if not moved and not short:
+            break
+        if passes >= max_passes:
+            if short:
+                raise CompactError(f"area rules still short after {passes} passes")
+            break
+    return [compactor.result(passes) for compactor in compactors]

@@ -106,27 +106,54 @@ def _check_rule(rule):
 
 
 def _topological(succ):
+    """Nodes in an order that every edge of weight 0 or more follows, but within a cycle of such edges.
+
+    The cycles are the strongly connected components of those edges, found by Tarjan's
+    method; it gives them in reverse order, each one whole.
+    """
     count = len(succ)
-    incoming = [0] * count
-    for edges in succ:
-        for target, weight in edges:
-            if weight >= 0:
-                incoming[target] += 1
-    order = [node for node in range(count) if not incoming[node]]
-    head = 0
-    while head < len(order):
-        for target, weight in succ[order[head]]:
-            if weight >= 0:
-                incoming[target] -= 1
-                if not incoming[target]:
-                    order.append(target)
-        head += 1
-    if len(order) < count:
-        placed = bytearray(count)
-        for node in order:
-            placed[node] = 1
-        order.extend(node for node in range(count) if not placed[node])
-    return order
+    index = [-1] * count
+    low = [0] * count
+    on_stack = bytearray(count)
+    stack = []
+    order = []
+    counter = 0
+    for root in range(count):
+        if index[root] >= 0:
+            continue
+        index[root] = low[root] = counter
+        counter += 1
+        stack.append(root)
+        on_stack[root] = 1
+        work = [(root, iter(succ[root]))]
+        while work:
+            node, edges = work[-1]
+            for target, weight in edges:
+                if weight < 0:
+                    continue
+                if index[target] < 0:
+                    index[target] = low[target] = counter
+                    counter += 1
+                    stack.append(target)
+                    on_stack[target] = 1
+                    work.append((target, iter(succ[target])))
+                    break
+                if on_stack[target] and index[target] < low[node]:
+                    low[node] = index[target]
+            else:
+                work.pop()
+                if work and low[node] < low[work[-1][0]]:
+                    low[work[-1][0]] = low[node]
+                if low[node] == index[node]:
+                    component = []
+                    while True:
+                        member = stack.pop()
+                        on_stack[member] = 0
+                        component.append(member)
+                        if member == node:
+                            break
+                    order.append(component)
+    return [node for component in reversed(order) for node in component]
 
 
 def _pred_cycle(pred):

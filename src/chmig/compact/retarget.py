@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from chmig.compact.compactor import KIND_LAYERS, LAYER_KINDS, CompactError, Compactor, Frame, Shape, near_pairs, touches
+from chmig.compact.compactor import (KIND_LAYERS, LAYER_KINDS, CompactError, Compactor, Frame, Shape, compact_row,
+                                     near_pairs, touches)
 from chmig.compact.derive import DeriveError, derive_layers
 from chmig.compact.graph import GRID
 from chmig.geometry.draw import DrawError, load_template, nm, remove_outputs, write_layout
@@ -209,7 +210,7 @@ def derive(result, target_table):
     return derive_layers(shapes, (0, 0, result.width, result.height), target_table)
 
 
-def report_text(name, source, model, result, elapsed):
+def report_text(name, source, model, result, row):
     lines = [f"# {name}", "", f"Retargeted from {source} by `chmig retarget`.", ""]
     source_width = model.boundary[2] - model.boundary[0]
     source_height = model.boundary[3] - model.boundary[1]
@@ -231,81 +232,96 @@ def report_text(name, source, model, result, elapsed):
     else:
         lines.append("No device changed its W, L or contact-to-gate spacing.")
     lines += ["", "## Contacts", "", "Contacts are kept single; the redundancy pass is not built yet.", ""]
-    lines += [f"Compaction took {result.passes} passes of x then y."]
+    others = ", ".join(cell for cell in row if cell != model.cell)
+    shared = f", with the row edges shared with {others}" if others else ""
+    lines += [f"Compaction took {result.passes} passes of x then y{shared}."]
     return "\n".join(lines) + "\n"
 
 
-def retarget(source_gds, source_template_path, target_template_path, rules_dir, layer_map_path, output_dir,
+def outputs(name, output_dir, lef_dir, report_dir):
+    gds = Path(output_dir) / f"{name}.gds"
+    return gds, Path(lef_dir or output_dir) / f"{name}.lef", Path(report_dir or output_dir) / f"{name}.md"
+
+
+def remove_all(paths):
+    for gds, lef, report in paths:
+        remove_outputs(gds)
+        for stale in (lef, report):
+            if stale.is_file():
+                stale.unlink()
+
+
+def retarget(sources, source_template_path, target_template_path, rules_dir, layer_map_path, output_dir,
              max_passes=8, lef_dir=None, report_dir=None):
-    source_gds = Path(source_gds)
-    output_dir = Path(output_dir)
+    """Retarget slices that share a row; returns (name, result) for each and the processor time."""
+    sources = [Path(source) for source in sources]
     source_template = load_template(source_template_path)
     target = load_template(target_template_path)
-    port_path = source_gds.with_suffix(".json")
-    model = load_slice(source_gds, port_path, layer_map_path)
-    name = cell_name(model.cell, target)
-    gds = output_dir / f"{name}.gds"
-    lef = Path(lef_dir or output_dir) / f"{name}.lef"
-    report = Path(report_dir or output_dir) / f"{name}.md"
+    names = [cell_name(source.stem, target) for source in sources]
+    if len(set(names)) != len(names):
+        raise RetargetError(f"slices given twice: {', '.join(str(source) for source in sources)}")
+    paths = [outputs(name, output_dir, lef_dir, report_dir) for name in names]
 
     # earlier outputs go first, so a failed run leaves nothing to be judged
-    remove_outputs(gds)
-    for stale in (lef, report):
-        if stale.is_file():
-            stale.unlink()
+    remove_all(paths)
 
     if source_template["bit_direction"] != target["bit_direction"]:
         raise RetargetError("a change of bit direction needs the pitch fitter, which is not built")
     table = RuleTable.load(Path(rules_dir) / f"{target['rule_set']}.json")
     layer_map = load_layer_map(layer_map_path)
     started = time.process_time()
-    shapes = classify(model)
-    compactor = Compactor(shapes, table, frame_of(target), model.boundary, max_passes=max_passes)
-    result = compactor.run()
-    derived = derive(result, table)
-    layout = build_layout(model, result, derived, layer_map, name)
+    models = []
+    for source in sources:
+        model = load_slice(source, source.with_suffix(".json"), layer_map_path)
+        if model.cell != source.stem:
+            raise RetargetError(f"{source}: holds cell {model.cell}, not {source.stem}")
+        models.append(model)
+    frame = frame_of(target)
+    compactors = [Compactor(classify(model), table, frame, model.boundary, max_passes=max_passes)
+                  for model in models]
+    results = compact_row(compactors, max_passes)
+    layouts = [build_layout(model, result, derive(result, table), layer_map, name)
+               for model, result, name in zip(models, results, names)]
     elapsed = time.process_time() - started
 
-    description = {
-        "cell": name,
-        "template": target["name"],
-        "rule_set": target["rule_set"],
-        "boundary_nm": [0, 0, result.width, result.height],
-        "ports": [{"name": port.name, "direction": port.direction, "use": port.use} for port in model.ports],
-    }
-    if model.joined:
-        description["joined"] = list(model.joined)
-    write_layout(layout, gds, description)
     try:
-        lef.parent.mkdir(parents=True, exist_ok=True)
-        report.parent.mkdir(parents=True, exist_ok=True)
-        temporary = lef.with_name(lef.name + ".part")
-        write_lef(gds, gds.with_suffix(".json"), layer_map_path, temporary)
-        temporary.replace(lef)
-        temporary = report.with_name(report.name + ".part")
-        temporary.write_text(report_text(name, f"{model.cell} ({source_template['name']} template, "
-                                               f"{source_template['rule_set']} rules)", model, result, elapsed))
-        temporary.replace(report)
+        for model, result, name, layout, (gds, lef, report) in zip(models, results, names, layouts, paths):
+            description = {
+                "cell": name,
+                "template": target["name"],
+                "rule_set": target["rule_set"],
+                "boundary_nm": [0, 0, result.width, result.height],
+                "ports": [{"name": port.name, "direction": port.direction, "use": port.use} for port in model.ports],
+            }
+            if model.joined:
+                description["joined"] = list(model.joined)
+            write_layout(layout, gds, description)
+            lef.parent.mkdir(parents=True, exist_ok=True)
+            report.parent.mkdir(parents=True, exist_ok=True)
+            temporary = lef.with_name(lef.name + ".part")
+            write_lef(gds, gds.with_suffix(".json"), layer_map_path, temporary)
+            temporary.replace(lef)
+            temporary = report.with_name(report.name + ".part")
+            source = f"{model.cell} ({source_template['name']} template, {source_template['rule_set']} rules)"
+            temporary.write_text(report_text(name, source, model, result, [other.cell for other in models]))
+            temporary.replace(report)
     except BaseException:
-        remove_outputs(gds)
-        for leftover in (lef, report):
-            if leftover.is_file():
-                leftover.unlink()
+        remove_all(paths)
         raise
-    return name, result, elapsed
+    return list(zip(names, results)), elapsed
 
 
 def cli(argv):
     parser = argparse.ArgumentParser(prog="chmig retarget",
-                                     description="move a slice to another template's rules and pitch")
-    parser.add_argument("gds", help="source slice layout, with its port file beside it")
-    parser.add_argument("--from", dest="source", required=True, help="template the slice was drawn on")
+                                     description="move slices that share a row to another template's rules and pitch")
+    parser.add_argument("gds", nargs="+", help="source slice layouts, each with its port file beside it")
+    parser.add_argument("--from", dest="source", required=True, help="template the slices were drawn on")
     parser.add_argument("--to", dest="target", required=True, help="template to retarget to")
     parser.add_argument("--rules", required=True, help="folder of the rule tables and layer map")
     parser.add_argument("--passes", type=int, default=8, help="most x-then-y passes (default 8)")
-    parser.add_argument("-o", "--output", required=True, help="folder for the GDS and port file")
+    parser.add_argument("-o", "--output", required=True, help="folder for the GDS and port files")
     parser.add_argument("--lef-dir", help="folder for the LEF (default: the output folder)")
-    parser.add_argument("--report-dir", help="folder for the report (default: the output folder)")
+    parser.add_argument("--report-dir", help="folder for the reports (default: the output folder)")
     try:
         args = parser.parse_args(argv)
     except SystemExit as exit:
@@ -314,12 +330,15 @@ def cli(argv):
         print("chmig retarget: --passes must be at least 1", file=sys.stderr)
         return 2
     try:
-        name, result, elapsed = retarget(args.gds, args.source, args.target, args.rules,
-                                         Path(args.rules) / "layermap.json", args.output, args.passes,
-                                         args.lef_dir, args.report_dir)
+        written, elapsed = retarget(args.gds, args.source, args.target, args.rules,
+                                    Path(args.rules) / "layermap.json", args.output, args.passes,
+                                    args.lef_dir, args.report_dir)
     except (RetargetError, CompactError, DeriveError, DrawError, RuleError, ModelError, SliceFileError) as error:
         print(f"chmig retarget: {error}", file=sys.stderr)
         return 1
-    print(f"chmig retarget: wrote {name} ({result.width / 1000:.3f} x {result.height / 1000:.3f} um, "
-          f"{len(result.changes)} device changes, {result.passes} passes, {elapsed:.2f} s)")
+    for name, result in written:
+        print(f"chmig retarget: wrote {name} ({result.width / 1000:.3f} x {result.height / 1000:.3f} um, "
+              f"{len(result.changes)} device changes, {result.passes} passes)")
+    count = f"{len(written)} slice" + ("s" if len(written) > 1 else "")
+    print(f"chmig retarget: {count} in {elapsed:.2f} s of processor time")
     return 0

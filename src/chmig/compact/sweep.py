@@ -54,27 +54,42 @@ def visible_pairs(boxes, axis, reach):
     ends = sorted(range(count), key=lambda number: (span[number][1], number))
 
     # boxes already passed, each with the end of the nearest later box that hides it from
-    # everything beyond that end
-    alive = []
+    # everything beyond that end, filed by their span across the axis
+    size = max(reach, 500)
+    buckets = {}
     passed = 0
     pairs = []
+
+    def alive_within(first, last, start):
+        found = {}
+        for cell in range(first // size, last // size + 1):
+            bucket = buckets.get(cell)
+            if not bucket:
+                continue
+            bucket[:] = [entry for entry in bucket if entry[1] >= start]
+            for entry in bucket:
+                found[entry[0]] = entry
+        return found.values()
+
     for later in starts:
         start, _, low, high = span[later]
         while passed < count and span[ends[passed]][1] <= start:
             entering = ends[passed]
             enter_start, enter_end, enter_low, enter_high = span[entering]
-            for entry in alive:
+            for entry in alive_within(enter_low, enter_high, -math.inf):
                 other = span[entry[0]]
                 if other[1] < enter_start and enter_low <= other[2] and enter_high >= other[3]:
                     entry[1] = min(entry[1], enter_end)
-            alive.append([entering, math.inf])
+            entry = [entering, math.inf]
+            for cell in range(enter_low // size, enter_high // size + 1):
+                buckets.setdefault(cell, []).append(entry)
             passed += 1
-        alive = [entry for entry in alive if entry[1] >= start]
 
         # a box that hides a pair lies within reach of both, so only near boxes can. one
         # that touches either box of the pair hides nothing, because touching shapes are
         # joined by a connection constraint and not held at spacing
-        near = [entry[0] for entry in alive if max(low, span[entry[0]][2]) - min(high, span[entry[0]][3]) < reach]
+        near = [entry[0] for entry in alive_within(low - reach, high + reach, start)
+                if max(low, span[entry[0]][2]) - min(high, span[entry[0]][3]) < reach]
         near.sort(key=lambda number: -span[number][0])
         for earlier in near:
             first = span[earlier]

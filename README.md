@@ -26,7 +26,7 @@ chmig retargets pitch-matched adiabatic datapath slices on SKY130 (2N-2N2P, PFAL
 |---|---|
 | `make rules` | `build/rules/min_sc.json`, `min.json`, `layermap.json` from `sky130A.tech`, `relaxed.json` from `min.json` and `rules/margins.toml`, and `build/reports/rulesets.md` |
 | `make crosscheck` | `build/rules/crosscheck.md`, the tables against the kit's KLayout decks; fails on a differing value or on a report that differs from `reports/crosscheck.md` |
-| `make layouts` | `build/gds/SLICE__TEMPLATE.gds` and its port file, from `slices/SLICE.py` |
+| `make layouts` | `build/gds/SLICE__source.gds` and its port file from `slices/SLICE.py`; `SLICE__relaxed` with its LEF and `build/reports/retarget/SLICE__relaxed.md` by `chmig retarget`; `build/reports/pitch.md` by `chmig min-pitch` |
 | `make schematics` | `build/schematic/SLICE__TEMPLATE.spice`, netlisted by xschem from `schematics/SLICE.sch` and sized by `schematics/size.py` |
 | `make lef` | `build/lef/SLICE__TEMPLATE.lef` |
 | `make test` | pytest over `tests/` |
@@ -41,11 +41,13 @@ Cell names carry the template (`pfal_and2__source`). The committed views in `lef
 
 | slice | function | ports | template |
 |---|---|---|---|
-| `buf` | 2N-2N2P buffer, Y = A (6 devices) | A A_N Y Y_N PC VDD VSS | source |
-| `pfal_and2` | PFAL AND2/NAND2 with a discharge network, Y = A & B (12 devices) | A A_N B B_N Y Y_N PC VDD VSS | source |
+| `buf` | 2N-2N2P buffer, Y = A (6 devices) | A A_N Y Y_N PC VDD VSS | source, relaxed |
+| `pfal_and2` | PFAL AND2/NAND2 with a discharge network, Y = A & B (12 devices) | A A_N B B_N Y Y_N PC VDD VSS | source, relaxed |
+
+The source slices are drawn by their generators at the `min_sc` rules. The relaxed ones are retargeted from them by `chmig retarget` under the relaxed table, with single contacts until the redundancy pass is built.
 
 Everything else that the requirements name is listed in `signoff/pending` with its reason.
 
 ## Documents
 
-`doc/rules.rst` describes the rule tables, margins and cross-check, `doc/slices.rst` the row structure, pins and stacks of a slice, `doc/characterisation.rst` the benches, models and operating limits, and `doc/design_review.rst` holds the design review table with the test or run that covers each finding.
+`doc/rules.rst` describes the rule tables, margins and cross-check, `doc/slices.rst` the row structure, pins and stacks of a slice, `doc/retarget.rst` the retargeter, compactor and least pitch, `doc/characterisation.rst` the benches, models and operating limits, and `doc/design_review.rst` holds the design review table with the test or run that covers each finding.
