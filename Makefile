@@ -90,11 +90,11 @@ $(SOURCE_GDS): $(BUILD)/gds/%__source.gds: slices/%.py templates/source.toml $(B
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) slices/$*.py --template templates/source.toml \
 	  --rules $(BUILD)/rules/min_sc.json -o $@
 
-# the slices of a template share its row, so they are retargeted together; the retargeter
-# writes each GDS with its port file, LEF and report
-$(RELAXED_GDS) $(RELAXED_LEFS) $(RETARGET_REPORTS) &: $(SOURCE_GDS) templates/source.toml templates/relaxed.toml \
-  $(RELAXED) $(BUILD)/rules/layermap.json $(COMPACT_SOURCES) $(DRAW_SOURCES)
-	$(CHMIG) retarget $(SOURCE_GDS) --from templates/source.toml --to templates/relaxed.toml --rules $(BUILD)/rules \
+# the retargeter writes the GDS with its port file, the LEF and the report in one run
+$(BUILD)/gds/%__relaxed.gds $(BUILD)/lef/%__relaxed.lef $(BUILD)/reports/retarget/%__relaxed.md: \
+  $(BUILD)/gds/%__source.gds templates/source.toml templates/relaxed.toml $(RELAXED) $(BUILD)/rules/layermap.json \
+  $(COMPACT_SOURCES) $(DRAW_SOURCES)
+	$(CHMIG) retarget $< --from templates/source.toml --to templates/relaxed.toml --rules $(BUILD)/rules \
 	  -o $(BUILD)/gds --lef-dir $(BUILD)/lef --report-dir $(BUILD)/reports/retarget
 
 # least pitch of every source slice under each table; the template must hold the relaxed ones

@@ -157,8 +157,9 @@ First review
        0.2 to 0.7 ms a trial at slice sizes on the commit that added it. Its
        compaction of synthetic slices of 109, 1,017 and 10,006 rectangles
        under the relaxed table made about 10 graph edges per rectangle on
-       each axis and spent 0.24, 0.26 and 0.27 ms a rectangle building
-       constraints, on the commit that built the compactor. Profiling the
+       each axis and spent 0.25, 0.31 and 0.28 ms a rectangle building
+       constraints and 8 s solving the largest, at the commit that added
+       this sentence with a sign-off running on the same machine. Profiling the
        10,006-rectangle case found a loop over every gate and diffusion, a
        sweep that scanned every passed box, and a solve order that stalled at
        the zero-weight cycles of touching shapes; mended, that case went from
@@ -508,3 +509,126 @@ two compactor faults.
        (0.19 um) from diffusion, and the kit's DRC judges every written slice.
      - ``signoff run signoff/slices.toml`` (drc on both relaxed slices);
        ``doc/retarget.rst`` states the limit.
+
+Review of the retargeter's changes to the plan
+----------------------------------------------
+
+The retargeter as built differs from the plan in how slices share their row,
+where the slack of the pitch goes, how the slice edges and pins are held and
+how touching shapes are checked. One reviewer given only the requirements,
+the plan and a description of these changes (at the point where the slices of
+a template were solved together in y) reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With one joint y solve over every slice of a template, adding a slice
+       moves the rails and n-well of slices already signed off, a fault
+       cannot rebuild one cell alone, and one slice that cannot fit stops
+       all of them.
+     - high
+     - Each slice is retargeted on its own into the template's row: the
+       rails, li rails and n-well edge sit at the heights that the slice
+       generators' ``Row`` gives for the template and table.
+     - ``tests/test_retarget.py`` retargets ``buf`` and ``pfal_and2`` apart
+       and finds the same row parts in both
+       (``test_slices_retargeted_apart_share_their_row``); each fault
+       rebuilds ``pfal_and2__relaxed`` alone.
+   * - W2
+     - The contact-redundancy pass stretches diffusion by 0.34 um along the
+       row, but the width is rounded and the pins are put on tracks in the
+       same x pass, so a stretch left of a pad or beyond the rounding slack
+       is refused; the relaxed least pitch is quoted with single contacts.
+     - high
+     - None yet. The redundancy pass must run between the least x solve and
+       the rounding and pin placement, and ``chmig min-pitch`` must double
+       contacts under ``relaxed``.
+     - Open in ``chmig:tool:contacts`` and ``chmig:tool:min_pitch``.
+   * - W3
+     - The y spread changes the spans that the next x pass sees, and the
+       loop accepted a slice still moving at the pass limit, whose last y
+       pass no x pass had checked.
+     - medium
+     - A slice still moving after the stated passes stops the run.
+     - ``tests/test_retarget.py``
+       (``test_a_slice_that_does_not_settle_is_refused``).
+   * - W4
+     - A shape drawn on one slice edge, or from edge to edge but not shared
+       by every slice, faces a neighbour held only half its spacing away
+       (li 0.085 um against li.3 0.17 um), and half of one layer's spacing
+       ignores rules between layers across the edge.
+     - medium
+     - Only the template's row parts may reach a slice edge; any other shape
+       there stops the run. Rules between layers across the edge hold
+       because the row parts (n-well, li rails) are at the same heights in
+       every slice.
+     - ``tests/test_retarget.py``
+       (``test_a_shape_on_one_slice_edge_is_refused``).
+   * - W5
+     - Each slice carries its implants onto its own edge, so two slices with
+       diffusion at different heights there can meet corner to corner closer
+       than nsdm.1 (0.38 um).
+     - medium
+     - None yet. The implant heights at the edge would have to be part of
+       the template's row, as in the source generator.
+     - Listed miss ``test_slices_abutted_keep_the_implant_spacing_at_the_edge``
+       in ``tests/test_derive.py``; no relaxed array is signed off yet
+       (``chmig:stack:relaxed``).
+   * - W6
+     - A pin pad could land on the PC track or within met2 spacing of it,
+       and a mirrored slice keeps its pins on the grid only if the width grid
+       is a multiple of the met2 pitch with the tracks half a pitch in.
+     - medium
+     - Tracks within met2 spacing of a met2 PC track are passed over, and
+       ``chmig retarget`` refuses a template whose grid is not symmetric.
+       Pads are placed first-fit in shape order.
+     - ``tests/test_retarget.py``
+       (``test_pin_pads_pass_over_the_power_clock_track``, three PC places).
+   * - W7
+     - Half of an odd relaxed spacing falls off the grid, and an overlap kept
+       at the smaller of its drawn size and the layer width keeps a 0.17 um
+       li neck where the relaxed table asks 0.18 um, which the kit's DRC
+       accepts.
+     - medium
+     - Half spacings are rounded up to the grid. An overlap keeps at least
+       the target's layer width.
+     - ``tests/test_retarget.py`` (``test_an_overlap_keeps_the_target_width``,
+       ``test_half_spacing_at_the_edge_is_rounded_up``); the own check against
+       the relaxed table is still open (``chmig:check:relaxed_rules``).
+   * - W8
+     - A joint y graph over every slice grows with the slice count, and
+       every accepted widening re-solves it.
+     - medium
+     - Slices are solved apart (W1). ``benches/compact_scaling.py`` gives
+       about 10 edges and 0.28 ms of constraint building per rectangle at
+       10,006 rectangles (R9).
+     - ``benches/compact_scaling.py``.
+   * - W9
+     - With ``bit_direction = "x"`` the pitch runs along x, so "spread y,
+       least x" would act on the wrong axes.
+     - low
+     - The rules hold in the frame of the bit direction; a change of bit
+       direction is refused until the pitch fitter rotates slices.
+     - ``tests/test_template.py`` refuses ``bit_direction = "x"``
+       (``chmig:template:bit_direction_x``).
+   * - W10
+     - A row of eight slices is not the plan's array of every ordered pair in
+       both mirrors.
+     - low
+     - None yet. The relaxed array comes with the relaxed stacks.
+     - Open in ``chmig:stack:relaxed``.
+   * - W11
+     - The compactor's check for touching shapes of different nets almost
+       never fires, because the slice model already puts touching shapes on
+       one net.
+     - low
+     - Kept as a cheap guard for shapes given to the compactor directly; LVS
+       is the check that counts, as C2 shows.
+     - ``tests/test_compactor.py`` (``test_wrong_input_is_refused``).

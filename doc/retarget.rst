@@ -2,25 +2,26 @@ Retargeting
 ===========
 
 ``chmig retarget`` moves slices from the template they were drawn on to
-another template and its rule table. It reads each slice back from its GDS,
+another template and its rule table. It reads a slice back from its GDS,
 grows devices only where the target table forces it, compacts the drawn layers
 one axis at a time with a constraint graph, derives the implants, NPC and the
 standard-cell marker again, and writes the GDS with its port file, the LEF and
 a report for each slice::
 
-    chmig retarget build/gds/buf__source.gds build/gds/pfal_and2__source.gds \
-        --from templates/source.toml --to templates/relaxed.toml --rules build/rules \
-        -o build/gds --lef-dir build/lef --report-dir build/reports/retarget
+    chmig retarget build/gds/pfal_and2__source.gds --from templates/source.toml \
+        --to templates/relaxed.toml --rules build/rules -o build/gds \
+        --lef-dir build/lef --report-dir build/reports/retarget
 
-The slices given together share the template's row: their rails, li rails and
-n-well come out at the same heights, so that any two of them abut. The
-``Makefile`` retargets every slice of a template in one run. A cell name takes
-the target template's name (``pfal_and2__relaxed``). The earlier outputs of
-every slice are removed before anything is read, and every file is written
-under a temporary name and renamed only when all of them are written, so a
-failed run leaves no view to be judged. ``templates/relaxed.toml`` keeps
-the source pitch, power-clock track, rails and met2 grid and changes only the
-rule set, so that relaxed slices abut and route like the source ones.
+Each slice is retargeted on its own, into the target template's row: the met1
+rails, the li rails and the n-well edge are fixed at the heights that the
+slice generators' ``Row`` gives for that template and table, so that any two
+slices of one template abut. A cell name takes the target template's name
+(``pfal_and2__relaxed``). The earlier outputs of every slice given are removed
+before anything is read, and every file is written under a temporary name and
+renamed only when all of them are written, so a failed run leaves no view to
+be judged. ``templates/relaxed.toml`` keeps the source pitch, power-clock
+track, rails and met2 grid and changes only the rule set, so that relaxed
+slices abut and route like the source ones.
 
 Slice model
 -----------
@@ -57,8 +58,10 @@ rectangle its Magic type, which is the key the rule table is read with:
 
 The met1 rails, the power-clock track and each signal pin's metal are marked,
 and the pieces of one diffusion are grouped, so that no spacing is asked
-between the source and drain of one gate. Implants, NPC and the marker are
-dropped here and derived again after compaction. A missing label, a shape on a
+between the source and drain of one gate. A shape drawn on one slice edge
+only, or from edge to edge but not one of the row's parts, stops the run,
+because an abutting slice could not know of it. Implants, NPC and the marker
+are dropped here and derived again after compaction. A missing label, a shape on a
 layer the layer map does not name, a non-rectilinear shape, a vertex off the
 5 nm grid, diffusion under no implant and a contact on nothing stop the run
 with the layer and place.
@@ -111,9 +114,12 @@ the same pair.
    * - area
      - li.6, met1.6, met2.6, met3.6 and the tap areas, after each pass
    * - fixed
-     - slice edges, template pitch, rails, power-clock track, pin tracks
+     - slice edges, template pitch, template row (rails, li rails, n-well
+       edge), power-clock track, pin tracks
 
-Each enclosure is kept by one rectangle of the enclosing layer, chosen once
+An overlap between two rectangles of one net keeps at least the target's width
+of the layer, so that no neck of the source's narrower width survives a wider
+rule. Each enclosure is kept by one rectangle of the enclosing layer, chosen once
 from the source with the greater, directional value on the axis where the
 source has more room. A spacing is applied whenever the two shapes are closer
 across the axis than the rule, and only to the nearest visible neighbour,
@@ -128,20 +134,24 @@ diff/tap.9 plus diff/tap.8 (0.52 um under ``min_sc``, design review R3).
 Passes
 ------
 
-x is solved first and then y, and the pair is repeated until nothing moves or
-eight passes are done. An x pass solves each slice for its least positions,
-puts each signal pin on a met2 track, rounds the slice width up to the
-template's width grid and solves again with that width fixed. A y pass is one
-solve over every slice of the row: both edges are fixed by the pitch, and the
-y edges of every shape drawn on a slice's left or right edge (rails, li rails,
-n-well) are one variable for all slices, keyed by their place in the source
-row, which the source slices share. The solution is then spread, each
-variable within its feasible interval, so that the slack of the pitch is
-shared out rather than left at the top. Retargeted apart, ``buf`` and
-``pfal_and2`` came out with li rails that differed by up to 0.195 um in
-height, and a row of eight of them, plain and mirrored, failed li.3 at two
-abutments; retargeted together, the same row passed the kit's DRC (probe runs
-of ``signoff run --only drc`` that are not kept). The spread moves shapes that have only a lower bound on their size as
+x is solved first and then y, and the pair is repeated until nothing moves. A
+slice still moving after eight passes stops the run, because the last y pass
+may have made neighbours that no x pass has seen. An x pass solves for the
+least positions, puts each signal pin on a met2 track, rounds the slice width
+up to the template's width grid and solves again with that width fixed. A y
+pass has both edges fixed by the pitch and the row's parts fixed at the
+template's heights, solves, and then spreads every variable within its
+feasible interval, so that the slack of the pitch is shared out rather than
+left at the top.
+
+The row is fixed because a free one does not abut: with only the rails fixed,
+``buf`` and ``pfal_and2`` came out with li rails that differed by up to
+0.195 um in height, and a row of eight of them, plain and mirrored, failed
+li.3 at two abutments. With the row fixed the same row passed the kit's DRC
+(probe runs of ``signoff run --only drc`` that are not kept). Solving all the
+slices of a template together with shared row heights also passed, but tied
+every slice's drawing to every other slice, so that adding a slice moved the
+ones already signed off (design review W1). The spread moves shapes that have only a lower bound on their size as
 well as the gaps, so a wire can come out longer than it was drawn. After each
 pass every island of a layer with an area rule is measured, and an island below
 the rule gets a longer lower bound on its widest rectangle for the next x pass
@@ -152,7 +162,11 @@ met1 shape but never drawn. It is as large as a via1 or an mcon with its met1
 enclosures, its long side across the track, and the pin's own metal must hold
 the cut under it. The pad goes on the first met2 track at or right of its
 least position on which the graph stays solvable (one Dijkstra search per
-trial), so ``chmig pins`` finds a landing on every relaxed slice.
+trial), passing over tracks whose met2 pad would come within met2 spacing of
+a met2 power-clock track, so ``chmig pins`` finds a landing on every relaxed
+slice. The template's width grid must be a multiple of its met2 pitch with the
+tracks half a pitch from the edge, so that a mirrored slice keeps its pins on
+the grid; ``chmig retarget`` refuses any other template.
 
 A positive cycle stops the run with the shortfall in um and the chain of rule
 names on the cycle, from the origin round to the template pitch, for example
@@ -187,13 +201,14 @@ Least pitch
 -----------
 
 ``chmig min-pitch`` bisects, on the 5 nm grid, for the least pitch at which
-each source slice, and then the row of all of them, compacts under each table,
-and writes
+each source slice compacts under each table into the template's row at that
+pitch, and writes
 ``build/reports/pitch.md`` (committed as ``reports/pitch.md``) with the chain
-that stops the slice 5 nm below it. The bisection takes the slice to fit at
+that stops the slice 5 nm below it, or the reason the row cannot be drawn
+there. The bisection takes the slice to fit at
 every pitch above its least one, which holds because the pitch only bounds the
-top edge. The command fails when the relaxed least pitch of a slice or of the
-row is above the template pitch (design review R4). The contacts are single, so the relaxed
+top edge and the row's heights move up with it. The command fails when the
+relaxed least pitch of a slice is above the template pitch (design review R4). The contacts are single, so the relaxed
 figure does not yet hold the doubled contacts of the redundancy pass.
 
 From ``make layouts`` at the commit that added this section:
@@ -206,15 +221,11 @@ From ``make layouts`` at the commit that added this section:
      - min (um)
      - relaxed (um)
    * - buf
-     - 3.110
+     - 3.135
      - 3.170
      - 3.320
    * - pfal_and2
-     - 3.930
-     - 3.990
-     - 4.060
-   * - row of both
-     - 3.930
+     - 3.955
      - 3.990
      - 4.060
 
@@ -241,9 +252,9 @@ Relaxed slices
      - 5.06 x 4.60
      - 10 nfets W 0.36 to 0.42 um, 12 contact-to-gate spacings
 
-These are from ``make layouts`` at the commit that added this section.
-``chmig retarget`` took 0.55 s (``buf``) and 0.81 s (``pfal_and2``) of
-processor time for a slice alone, and 1.60 s for the two as a row. Both relaxed
+These are from ``make layouts`` at the commit that added this section, where
+``chmig retarget`` took 0.34 s (``buf``) and 0.65 s (``pfal_and2``) of
+processor time. Both relaxed
 slices pass ``signoff run signoff/slices.toml`` with DRC, LVS, extraction, LEF,
 logic and arcs, and are characterised like the source ones. Contacts stay
 single until the redundancy pass is built.

@@ -448,3 +448,19 @@ def test_drawn_slice_derives_inside_its_hand_drawn_layers(tables, tmp_path, name
     assert (region(shapes["poly_contacts"]) - region(result["NPC"])).is_empty()
     assert result["STDCELL"] == ([boundary] if table_name == "min_sc" else [])
     assert_kit_clean(result, table, boundary)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: each slice carries its implants onto its own edge, so two "
+                                       "slices whose diffusion lies at different heights there meet corner to "
+                                       "corner closer than nsdm.1 (design review W5)")
+def test_slices_abutted_keep_the_implant_spacing_at_the_edge(table):
+    amount, spacing = grow(table, "NSDM"), bridge(table, "NSDM")
+    width = 2000
+    boundary = (0, 0, width, 6000)
+    first = derive(table, boundary, ndiff=[(width - 500, 400, width - 200, 1200)])
+    # the second slice's diffusion starts 50 nm above where the first one's implant ends
+    bottom = 1200 + 2 * amount + 50
+    second = derive(table, boundary, ndiff=[(200, bottom, 500, bottom + 600)])
+
+    row = region(first["NSDM"]) + region(second["NSDM"]).moved(width, 0)
+    assert row.space_check(spacing, False, kdb.Region.Euclidian).is_empty()

@@ -1,4 +1,6 @@
+import dataclasses
 import importlib.util
+import json
 import re
 import shutil
 from pathlib import Path
@@ -7,6 +9,8 @@ import klayout.db as kdb
 import pytest
 
 from chmig.compact import pitch, retarget
+from chmig.compact.compactor import Compactor, Shape
+from chmig.compact.rulebook import RuleBook
 from chmig.geometry.draw import load_template
 from chmig.geometry.model import load_slice
 from chmig.rules import relaxed
@@ -51,8 +55,7 @@ def sources(rules, tmp_path_factory):
 @pytest.fixture(scope="session")
 def least(rules, sources):
     model = load_slice(sources["pfal_and2"], sources["pfal_and2"].with_suffix(".json"), rules / "layermap.json")
-    frame = retarget.frame_of(load_template(RELAXED))
-    return pitch.least_pitch([model], RuleTable.load(rules / "relaxed.json"), frame)
+    return pitch.least_pitch(model, RuleTable.load(rules / "relaxed.json"), load_template(RELAXED))
 
 
 def template_at(tmp_path, pitch_nm):
@@ -133,8 +136,8 @@ def test_retarget_5_nm_below_the_least_pitch_stops_and_writes_nothing(rules, sou
 
 
 def test_least_pitch_names_the_chain_at_5_nm_less(least):
-    assert least.short.infeasible.shortfall == 5
-    assert "template pitch" in least.short.infeasible.rules
+    assert least.short.shortfall_um == 0.005
+    assert "template pitch" in least.short.rules
 
 
 def test_min_pitch_refuses_a_template_below_the_relaxed_least(rules, sources, least, tmp_path, capsys):
@@ -198,10 +201,10 @@ def row_parts(model):
                   if rectangle.left == 0 and rectangle.right == right and rectangle.layer not in ("BOUND",))
 
 
-def test_slices_retargeted_together_share_their_row(rules, sources, tmp_path, capsys):
-    argv = [str(sources["buf"]), str(sources["pfal_and2"]), "--from", str(SOURCE), "--to", str(RELAXED),
-            "--rules", str(rules), "-o", str(tmp_path)]
-    assert retarget.cli(argv) == 0, capsys.readouterr().err
+def test_slices_retargeted_apart_share_their_row(rules, sources, tmp_path, capsys):
+    for name in ("buf", "pfal_and2"):
+        status, printed = run(sources[name], RELAXED, rules, tmp_path, capsys)
+        assert status == 0, printed.err
     models = [load_slice(tmp_path / f"{name}__relaxed.gds", tmp_path / f"{name}__relaxed.json", rules / "layermap.json")
               for name in ("buf", "pfal_and2")]
     parts = [[part for part in row_parts(model) if part[0] in ("NWELL", "LI", "MET1")] for model in models]
@@ -209,8 +212,63 @@ def test_slices_retargeted_together_share_their_row(rules, sources, tmp_path, ca
     assert {part[0] for part in parts[0]} == {"NWELL", "LI", "MET1"}
 
 
+def with_edge_stub(source, tmp_path, calma_li):
+    """The buf source with an li stub of net A_N's shape drawn from the left edge."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    top.shapes(layout.layer(*calma_li)).insert(kdb.Box(0, 2000, 300, 2170))
+    gds = tmp_path / "buf__source.gds"
+    layout.write(str(gds))
+    shutil.copy(source.with_suffix(".json"), gds.with_suffix(".json"))
+    return gds
+
+
+def test_a_shape_on_one_slice_edge_is_refused(rules, sources, tmp_path, capsys):
+    calma = json.loads((rules / "layermap.json").read_text())["LI"]["calma"]
+    status, printed = run(with_edge_stub(sources["buf"], tmp_path, calma), RELAXED, rules, tmp_path, capsys)
+    assert status == 1
+    assert "drawn on one slice edge only" in printed.err
+    assert outputs(tmp_path, "buf__relaxed") == []
+
+
+def test_a_slice_that_does_not_settle_is_refused(rules, sources, tmp_path, capsys):
+    argv = [str(sources["buf"]), "--from", str(SOURCE), "--to", str(RELAXED), "--rules", str(rules),
+            "--passes", "1", "-o", str(tmp_path)]
+    assert retarget.cli(argv) == 1
+    assert "did not settle in 1 pass of x then y" in capsys.readouterr().err
+    assert outputs(tmp_path, "buf__relaxed") == []
+
+
 def test_a_slice_given_twice_is_refused(rules, sources, tmp_path, capsys):
     argv = [str(sources["buf"]), str(sources["buf"]), "--from", str(SOURCE), "--to", str(RELAXED),
             "--rules", str(rules), "-o", str(tmp_path)]
     assert retarget.cli(argv) == 1
     assert "given twice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pc_x, track", [(2000, 230), (230, 690), (690, 230)])
+def test_pin_pads_pass_over_the_power_clock_track(rules, pc_x, track):
+    frame = dataclasses.replace(retarget.frame_of(load_template(RELAXED)), pc_x=pc_x)
+    shapes = [Shape(0, "li", "A", [300, 2000, 900, 2180], role="pin")]
+    result = Compactor(shapes, RuleTable.load(rules / "relaxed.json"), frame, [0, 0, 2760, frame.pitch]).run()
+    pad = next(shape for shape in result.shapes if shape.role == "access")
+    assert (pad.box[0] + pad.box[2]) // 2 == track
+
+
+def test_an_overlap_keeps_the_target_width(rules):
+    table = RuleTable.load(rules / "relaxed.json")
+    width = table.rule("li.1", "li")
+    frame = retarget.frame_of(load_template(RELAXED))
+    # an L of one net whose arms overlap by the source's li.1 only
+    shapes = [Shape(0, "li", "A", [500, 2000, 900, 2170]), Shape(1, "li", "A", [730, 2000, 1300, 2600])]
+    result = Compactor(shapes, table, frame, [0, 0, 2760, frame.pitch]).run()
+    first, second = result.shapes[:2]
+    assert first.box[2] - second.box[0] >= width > 170
+
+
+def test_half_spacing_at_the_edge_is_rounded_up(rules):
+    book = RuleBook(RuleTable.load(rules / "relaxed.json"))
+    spacing = book.spacing("li").value
+    assert spacing % 10 == 5
+    assert book.margin("li").value == spacing // 2 + 3

@@ -3,9 +3,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from chmig.compact.graph import GRID, ORIGIN, ORIGIN_RULE, ConstraintGraph, InfeasibleError, chain_text
-from chmig.compact.rulebook import (ACTIVE, CROSS_SPACINGS, CUTS, DIFF_CUTS, DIFFUSION, ENCLOSURES, LAYER_GROUP, LICON,
-                                    TAP_CUTS, RuleBook, snap_up)
+from chmig.compact.graph import GRID, ConstraintGraph, InfeasibleError, chain_text
+from chmig.compact.rulebook import (ACTIVE, CROSS_SPACINGS, CUTS, DIFFUSION, ENCLOSURES, LAYER_GROUP, LICON, RuleBook,
+                                    snap_up)
 from chmig.compact.sweep import visible_pairs
 
 LAYER_KINDS = {"POLY": "poly", "LI": "li", "MCON": "mcon", "MET1": "m1", "VIA1": "via1", "MET2": "m2",
@@ -58,7 +58,12 @@ class Shape:
 
 @dataclass
 class Frame:
-    """What the target template fixes: pitch, power-clock track, rails and the grids."""
+    """What the target template fixes: pitch, power-clock track, rails, grids and row.
+
+    row maps (kind, net, side) of each part that every slice draws from its left edge to its
+    right one to the height of its inner edge, so that any two slices abut; with row None,
+    such parts are left to the solve.
+    """
 
     pitch: int
     width_grid: int
@@ -68,6 +73,7 @@ class Frame:
     rail_width: int
     met2_pitch: int
     met2_offset: int
+    row: dict = None
 
 
 @dataclass
@@ -384,8 +390,9 @@ class Compactor:
                         low_side, high_side = first_side, second_side
                     distance = 0
                     if low_side == LOW and high_side == HIGH and overlap_rule:
-                        # an overlap keeps at least the layer width, or what it had
-                        distance = min(b - a, overlap_rule.value)
+                        # an overlap keeps at least the target's layer width, so that no neck of
+                        # the source's narrower width survives a wider rule
+                        distance = overlap_rule.value
                         graph.add_constraint(u, v, distance, f"overlap {overlap_rule.name}")
                         continue
                     if extend and (u, v) in extend:
@@ -461,6 +468,19 @@ class Compactor:
 
     # passes
 
+    def solve_y(self):
+        """Positions within the fixed pitch, spread so that its slack is shared out."""
+        graph = self.build("y")
+        try:
+            for node, height in (self.row or {}).items():
+                graph.fix(node, height, "template row")
+            graph.solve()
+            positions = graph.spread()
+        except InfeasibleError as error:
+            raise CompactError(f"y axis: {error}", error) from error
+        self.graph_sizes.append(("y", graph.graph.number_of_nodes(), graph.graph.number_of_edges()))
+        return positions
+
     def solve_x(self):
         """Least x positions; pins go on met2 tracks first, and the width is then rounded up to its grid."""
         graph = self.build("x")
@@ -476,27 +496,38 @@ class Compactor:
         return positions
 
     def pin_tracks(self, graph):
-        """The met2 track of each pin's landing pad: the first one that the pad can reach."""
+        """The met2 track of each pin's landing pad: the first one that the pad can reach.
+
+        Tracks whose via1 met2 pad would come within met2 spacing of a met2 power-clock track
+        are passed over, because no pin may land on PC.
+        """
         frame = self.frame
         half = self.pad_half["x"]
+        blocked = -1
+        if frame.pc_layer.lower() == "met2":
+            border = self.rules.enclosure("via1", "m2")[0].value
+            blocked = (frame.pc_width // 2 + self.rules.spacing("m2").value
+                       + self.rules.cut("via1").value // 2 + border)
         tracks = {}
         for shape in self.shapes:
             if shape.role != "access":
                 continue
             low = graph.positions()[(shape.number, LOW)]
             track = frame.met2_offset + max(0, -(-(low + half - frame.met2_offset) // frame.met2_pitch)) * frame.met2_pitch
-            verdict = graph.add_if_feasible((shape.number, LOW), "edge lo", half - track, "pin on met2 track")
+            verdict = None
             while True:
-                if verdict:
-                    # the upper bound holds the pad; a lower one at the same place fixes it
-                    graph.add_constraint("edge lo", (shape.number, LOW), track - half, "pin on met2 track")
-                    tracks[shape.number] = track
-                    break
+                if abs(track - frame.pc_x) >= blocked:
+                    verdict = graph.add_if_feasible((shape.number, LOW), "edge lo", half - track, "pin on met2 track")
+                    if verdict:
+                        # the upper bound holds the pad; a lower one at the same place fixes it
+                        graph.add_constraint("edge lo", (shape.number, LOW), track - half, "pin on met2 track")
+                        tracks[shape.number] = track
+                        break
                 track += frame.met2_pitch
                 if track > graph.positions()[EDGE_HIGH] + 10 * frame.met2_pitch:
-                    raise CompactError(f"pin {shape.net} reaches no met2 track: {chain_text(verdict.links)}",
-                                       InfeasibleError(verdict.links))
-                verdict = graph.add_if_feasible((shape.number, LOW), "edge lo", half - track, "pin on met2 track")
+                    links = verdict.links if verdict is not None else ()
+                    raise CompactError(f"pin {shape.net} reaches no met2 track: {chain_text(links)}",
+                                       InfeasibleError(links) if links else None)
         return tracks
 
     def apply(self, axis, positions):
@@ -537,90 +568,47 @@ class Compactor:
                 short = True
         return short
 
-    def row_edges(self):
-        """y edges of the shapes drawn on an x edge (rails, li rails, n-well), keyed by their source place.
-
-        Slices of one template abut, so these edges must come out the same in every slice; the
-        source row puts them at the same place in every source slice.
-        """
-        left, _, right, _ = self.boundary
-        edges = {}
+    def row_parts(self):
+        """Fixed heights of the edge-to-edge parts of the slice, by shape edge; None without a row."""
+        row = self.frame.row
+        if row is None:
+            return None
+        left, bottom, right, top = self.boundary
+        fixed = {}
         for shape in self.shapes:
             if shape.kind in CUTS or shape.role == "access":
                 continue
             if shape.box[0] != left and shape.box[2] != right:
                 continue
-            for side, value in ((LOW, shape.box[1]), (HIGH, shape.box[3])):
-                edges[(shape.number, side)] = ("row", shape.kind, shape.net, side, value)
-        return edges
+            place = f"{shape.kind} of net {shape.net} at {self.at(shape)}"
+            if shape.box[0] != left or shape.box[2] != right:
+                raise CompactError(f"{place} is drawn on one slice edge only; only the template's row parts "
+                                   "may reach an edge")
+            for side, value, edge in ((LOW, shape.box[1], bottom), (HIGH, shape.box[3], top)):
+                if value == edge:
+                    continue
+                height = row.get((shape.kind, shape.net, side))
+                if height is None:
+                    raise CompactError(f"{place} runs from edge to edge, but the template's row places no "
+                                       f"{shape.kind} of net {shape.net} there")
+                fixed[(shape.number, side)] = height
+        return fixed
 
-    def start(self):
+    def run(self):
         left, bottom, right, top = self.boundary
         self.bound = {"x": (left, right), "y": (bottom, top)}
         self.graph_sizes = []
-        self.shared = self.row_edges()
-        self.shared[EDGE_LOW] = ("row", EDGE_LOW)
-        self.shared[EDGE_HIGH] = ("row", EDGE_HIGH)
-
-    def result(self, passes):
+        self.row = self.row_parts()
+        passes = 0
+        while True:
+            passes += 1
+            moved = self.apply("x", self.solve_x())
+            moved = self.apply("y", self.solve_y()) or moved
+            short = self.short_areas()
+            if not moved and not short:
+                break
+            if passes >= self.max_passes:
+                # the last y pass may have made neighbours that no x pass has seen
+                raise CompactError(f"the slice did not settle in {passes} pass{'es' if passes > 1 else ''} of x then y"
+                                   + (", and area rules are still short" if short else ""))
         return Result(self.shapes, self.bound["x"][1], self.bound["y"][1], self.changes, passes, self.graph_sizes)
-
-    def run(self):
-        return compact_row([self], self.max_passes)[0]
-
-
-def solve_row(compactors):
-    """One y solve over every slice of a row, with the row edges shared, spread over the pitch."""
-    joint = ConstraintGraph()
-    names = []
-    for number, compactor in enumerate(compactors):
-        graph = compactor.build("y")
-        compactor.graph_sizes.append(("y", graph.graph.number_of_nodes(), graph.graph.number_of_edges()))
-        shared = compactor.shared
-
-        def name(node, number=number, shared=shared):
-            if node is ORIGIN:
-                return node
-            return shared.get(node, (number, node))
-
-        names.append(name)
-        for link in graph.links():
-            if link.source is ORIGIN and link.rule == ORIGIN_RULE:
-                joint.add_variable(name(link.target))
-                continue
-            joint.add_constraint(name(link.source), name(link.target), link.distance, link.rule)
-    try:
-        joint.solve()
-        positions = joint.spread()
-    except InfeasibleError as error:
-        raise CompactError(f"y axis: {error}", error) from error
-    found = []
-    for compactor, name in zip(compactors, names):
-        nodes = [(shape.number, side) for shape in compactor.shapes for side in (LOW, HIGH)] + [EDGE_LOW, EDGE_HIGH]
-        found.append({node: positions[name(node)] for node in nodes})
-    return found
-
-
-def compact_row(compactors, max_passes=8):
-    """Compact slices that share a row: x one slice at a time, y over all of them together.
-
-    Returns one Result a slice.
-    """
-    for compactor in compactors:
-        compactor.start()
-    passes = 0
-    while True:
-        passes += 1
-        moved = False
-        for compactor in compactors:
-            moved = compactor.apply("x", compactor.solve_x()) or moved
-        for compactor, positions in zip(compactors, solve_row(compactors)):
-            moved = compactor.apply("y", positions) or moved
-        short = [compactor for compactor in compactors if compactor.short_areas()]
-        if not moved and not short:
-            break
-        if passes >= max_passes:
-            if short:
-                raise CompactError(f"area rules still short after {passes} passes")
-            break
-    return [compactor.result(passes) for compactor in compactors]

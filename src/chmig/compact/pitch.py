@@ -3,7 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from chmig.compact.compactor import CompactError, Compactor, compact_row
+from chmig.compact.compactor import CompactError, Compactor
 from chmig.compact.graph import GRID
 from chmig.compact.retarget import RetargetError, classify, frame_of
 from chmig.geometry.draw import DrawError, load_template
@@ -23,46 +23,60 @@ class Least:
     cell: str
     table: str
     pitch: int
-    widths: list
-    short: CompactError
+    width: int
+    short: object
 
 
-def fits(models, table, frame, pitch):
-    """The compacted slices of one row at this pitch, or the CompactError of a positive cycle."""
-    frame = dataclasses.replace(frame, pitch=pitch)
+@dataclasses.dataclass
+class Short:
+    """Why a slice does not fit a pitch: a positive cycle, or a row that cannot be drawn."""
+
+    text: str
+    rules: list
+    shortfall_um: float = None
+
+
+def fits(model, table, template, pitch):
+    """The compacted slice at this pitch, or the Short that stops it."""
+    at_pitch = dict(template, pitch_um=pitch / 1000)
     try:
-        results = compact_row([Compactor(classify(model), table, frame, model.boundary) for model in models])
+        frame = frame_of(at_pitch, table)
+    except DrawError as error:
+        return None, Short(f"the template's row does not fit: {error}", [])
+    try:
+        result = Compactor(classify(model), table, frame, model.boundary).run()
     except CompactError as error:
         if error.infeasible is None:
             raise
-        return None, error
-    return results, None
+        cycle = error.infeasible
+        return None, Short(str(error), cycle.rules, cycle.shortfall_um)
+    return result, None
 
 
-def least_pitch(models, table, frame, low=1000, high=None):
-    """Least pitch on the 5 nm grid at which slices that share a row compact, by bisection.
+def least_pitch(model, table, template, low=1000, high=None):
+    """Least pitch on the 5 nm grid at which the slice compacts into the template's row, by bisection.
 
-    The search takes the row to fit at every pitch above its least one, which holds because
-    the pitch only bounds the top edge and a larger bound never adds a constraint.
+    The search takes the slice to fit at every pitch above its least one, which holds because
+    the pitch only bounds the top edge and the row's heights move up with it.
     """
-    name = " and ".join(model.cell for model in models)
-    high = high or 2 * max(model.boundary[3] for model in models)
-    results, error = fits(models, table, frame, high)
-    if results is None:
-        raise PitchError(f"{name} does not fit the {table.name} rules even at {high / 1000:.3f} um: {error}")
-    best = (high, results)
+    high = high or 2 * model.boundary[3]
+    result, short = fits(model, table, template, high)
+    if result is None:
+        raise PitchError(f"{model.cell} does not fit the {table.name} rules even at {high / 1000:.3f} um: "
+                         f"{short.text}")
+    best = (high, result)
     low = low // GRID * GRID
-    _, short = fits(models, table, frame, low)
+    _, short = fits(model, table, template, low)
     if short is None:
-        raise PitchError(f"{name} fits the {table.name} rules at {low / 1000:.3f} um, the bottom of the search")
+        raise PitchError(f"{model.cell} fits the {table.name} rules at {low / 1000:.3f} um, the bottom of the search")
     while best[0] - low > GRID:
         middle = (low + best[0]) // 2 // GRID * GRID
-        results, error = fits(models, table, frame, middle)
-        if results is None:
-            low, short = middle, error
+        result, found = fits(model, table, template, middle)
+        if result is None:
+            low, short = middle, found
         else:
-            best = (middle, results)
-    return Least(name, table.name, best[0], [result.width for result in best[1]], short)
+            best = (middle, result)
+    return Least(model.cell, table.name, best[0], best[1].width, short)
 
 
 def write_report(path, template, found, source_pitch):
@@ -71,10 +85,11 @@ def write_report(path, template, found, source_pitch):
     lines = [
         "# Least slice pitch",
         "",
-        f"Written by `chmig min-pitch` on the {template} template. Each source slice, and then all of them",
-        "as one row whose rails, li rails and n-well they share, is compacted under each rule table at",
-        "pitches on the 5 nm grid, and the least pitch at which it fits is given. Contacts are single.",
-        "The rule chain is the positive cycle that stops the slice or the row at 5 nm less.",
+        f"Written by `chmig min-pitch` on the {template} template. Each source slice is compacted under each",
+        "rule table at pitches on the 5 nm grid into the template's row (rails, li rails and n-well as the",
+        "slice generators place them at that pitch), and the least pitch at which it fits is given.",
+        "Contacts are single. The reason at 5 nm less is the chain of rules on the positive cycle, or",
+        "the row that cannot be drawn.",
         "",
         "| slice | " + " | ".join(f"{name} (um)" for name in tables) + " |",
         "|---|" + "---|" * len(tables),
@@ -84,13 +99,14 @@ def write_report(path, template, found, source_pitch):
         for name in tables:
             least = next(item for item in found if item.cell == cell and item.table == name)
             row.append(f"{least.pitch / 1000:.3f}")
-        title = "row" if " and " in cell else cell
-        lines.append(f"| {title} | " + " | ".join(row) + " |")
+        lines.append(f"| {cell} | " + " | ".join(row) + " |")
     lines += ["", f"The template's pitch is {source_pitch / 1000:.3f} um.", "", "## Chains at 5 nm less", ""]
     for least in found:
-        rules = " -> ".join(least.short.infeasible.rules)
-        lines.append(f"- {least.cell}, {least.table} at {(least.pitch - GRID) / 1000:.3f} um: short by "
-                     f"{least.short.infeasible.shortfall_um:.3f} um on {rules}")
+        at = f"- {least.cell}, {least.table} at {(least.pitch - GRID) / 1000:.3f} um:"
+        if least.short.rules:
+            lines.append(f"{at} short by {least.short.shortfall_um:.3f} um on {' -> '.join(least.short.rules)}")
+        else:
+            lines.append(f"{at} {least.short.text}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + ".part")
@@ -119,22 +135,19 @@ def cli(argv):
         rules = Path(args.rules)
         tables = [RuleTable.load(rules / f"{name}.json") for name in args.tables]
         found = []
-        models = []
         for gds in args.slices:
             gds = Path(gds)
-            models.append(load_slice(gds, gds.with_suffix(".json"), rules / "layermap.json"))
-        groups = [[model] for model in models] + ([models] if len(models) > 1 else [])
-        for group in groups:
+            model = load_slice(gds, gds.with_suffix(".json"), rules / "layermap.json")
             for table in tables:
-                least = least_pitch(group, table, frame)
+                least = least_pitch(model, table, template)
                 found.append(least)
-                print(f"chmig min-pitch: {least.cell} under {table.name}: {least.pitch / 1000:.3f} um")
+                print(f"chmig min-pitch: {model.cell} under {table.name}: {least.pitch / 1000:.3f} um")
         write_report(output, template["name"], found, frame.pitch)
     except (PitchError, CompactError, RetargetError, DrawError, RuleError, ModelError, SliceFileError) as error:
         print(f"chmig min-pitch: {error}", file=sys.stderr)
         return 1
 
-    # the template must hold the relaxed drawing of every slice and of the row (design review R4)
+    # the template must hold the relaxed drawing of every slice (design review R4)
     relaxed = [least for least in found if least.table == "relaxed"]
     widest = max(relaxed, key=lambda least: least.pitch, default=None)
     if widest and widest.pitch > frame.pitch:

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from chmig.compact.compactor import (KIND_LAYERS, LAYER_KINDS, CompactError, Compactor, Frame, Shape, compact_row,
+from chmig.compact.compactor import (HIGH, KIND_LAYERS, LAYER_KINDS, LOW, CompactError, Compactor, Frame, Shape,
                                      near_pairs, touches)
 from chmig.compact.derive import DeriveError, derive_layers
 from chmig.compact.graph import GRID
-from chmig.geometry.draw import DrawError, load_template, nm, remove_outputs, write_layout
-from chmig.geometry.model import LABEL_METALS, ModelError, load_layer_map, load_slice
+from chmig.geometry.draw import DrawError, Row, Rules, load_template, nm, remove_outputs, write_layout
+from chmig.geometry.model import ModelError, load_layer_map, load_slice
 from chmig.rules.table import RuleError, RuleTable
 from chmig.slicefile import SliceFileError
 from chmig.writers.lef import write_lef
@@ -24,11 +24,12 @@ class RetargetError(Exception):
     pass
 
 
-def frame_of(template):
+def frame_of(template, table=None):
+    """The target's frame; with a rule table, also its row as the slice generators draw it."""
     rails = template["rails"]
     track = template["power_clock"]
     routing = template["routing"]
-    return Frame(
+    frame = Frame(
         pitch=nm(template["pitch_um"]),
         width_grid=nm(template["slice"]["width_grid_um"]),
         pc_layer=track["layer"],
@@ -38,6 +39,26 @@ def frame_of(template):
         met2_pitch=nm(routing["met2_pitch_um"]),
         met2_offset=nm(routing["met2_offset_um"]),
     )
+
+    # a mirrored slice keeps its pins on the met2 grid only if the grid is symmetric in it
+    if frame.width_grid % frame.met2_pitch or 2 * frame.met2_offset != frame.met2_pitch:
+        raise RetargetError(f"template {template['name']}: the slice width grid ({frame.width_grid} nm) must be a "
+                            f"multiple of the met2 pitch ({frame.met2_pitch} nm) with the tracks at half a pitch "
+                            f"from the edge ({frame.met2_offset} nm), so that a mirrored slice keeps its pins on "
+                            "the grid")
+    if table is None:
+        return frame
+
+    # rails, li rails and n-well at the heights the generators give every slice of the template
+    row = Row(Rules(table), template)
+    frame.row = {
+        ("m1", "VSS", HIGH): row.vss_rail[1],
+        ("m1", "VDD", LOW): row.vdd_rail[0],
+        ("li", "VSS", HIGH): row.li_low,
+        ("li", "VDD", LOW): row.li_high,
+        ("nwell", None, LOW): row.well_bottom,
+    }
+    return frame
 
 
 def region(rectangles):
@@ -210,7 +231,7 @@ def derive(result, target_table):
     return derive_layers(shapes, (0, 0, result.width, result.height), target_table)
 
 
-def report_text(name, source, model, result, row):
+def report_text(name, source, model, result):
     lines = [f"# {name}", "", f"Retargeted from {source} by `chmig retarget`.", ""]
     source_width = model.boundary[2] - model.boundary[0]
     source_height = model.boundary[3] - model.boundary[1]
@@ -232,9 +253,7 @@ def report_text(name, source, model, result, row):
     else:
         lines.append("No device changed its W, L or contact-to-gate spacing.")
     lines += ["", "## Contacts", "", "Contacts are kept single; the redundancy pass is not built yet.", ""]
-    others = ", ".join(cell for cell in row if cell != model.cell)
-    shared = f", with the row edges shared with {others}" if others else ""
-    lines += [f"Compaction took {result.passes} passes of x then y{shared}."]
+    lines += [f"Compaction took {result.passes} passes of x then y."]
     return "\n".join(lines) + "\n"
 
 
@@ -253,7 +272,8 @@ def remove_all(paths):
 
 def retarget(sources, source_template_path, target_template_path, rules_dir, layer_map_path, output_dir,
              max_passes=8, lef_dir=None, report_dir=None):
-    """Retarget slices that share a row; returns (name, result) for each and the processor time."""
+    """Retarget slices, each on its own, to the target's row; returns (name, result) for each and the
+    processor time."""
     sources = [Path(source) for source in sources]
     source_template = load_template(source_template_path)
     target = load_template(target_template_path)
@@ -276,10 +296,9 @@ def retarget(sources, source_template_path, target_template_path, rules_dir, lay
         if model.cell != source.stem:
             raise RetargetError(f"{source}: holds cell {model.cell}, not {source.stem}")
         models.append(model)
-    frame = frame_of(target)
-    compactors = [Compactor(classify(model), table, frame, model.boundary, max_passes=max_passes)
-                  for model in models]
-    results = compact_row(compactors, max_passes)
+    frame = frame_of(target, table)
+    results = [Compactor(classify(model), table, frame, model.boundary, max_passes=max_passes).run()
+               for model in models]
     layouts = [build_layout(model, result, derive(result, table), layer_map, name)
                for model, result, name in zip(models, results, names)]
     elapsed = time.process_time() - started
@@ -303,7 +322,7 @@ def retarget(sources, source_template_path, target_template_path, rules_dir, lay
             temporary.replace(lef)
             temporary = report.with_name(report.name + ".part")
             source = f"{model.cell} ({source_template['name']} template, {source_template['rule_set']} rules)"
-            temporary.write_text(report_text(name, source, model, result, [other.cell for other in models]))
+            temporary.write_text(report_text(name, source, model, result))
             temporary.replace(report)
     except BaseException:
         remove_all(paths)
@@ -313,7 +332,7 @@ def retarget(sources, source_template_path, target_template_path, rules_dir, lay
 
 def cli(argv):
     parser = argparse.ArgumentParser(prog="chmig retarget",
-                                     description="move slices that share a row to another template's rules and pitch")
+                                     description="move slices to another template's rules, pitch and row")
     parser.add_argument("gds", nargs="+", help="source slice layouts, each with its port file beside it")
     parser.add_argument("--from", dest="source", required=True, help="template the slices were drawn on")
     parser.add_argument("--to", dest="target", required=True, help="template to retarget to")

@@ -26,4 +26,4 @@ Retargeted from buf__source (source template, min_sc rules) by `chmig retarget`.
 
 Contacts are kept single; the redundancy pass is not built yet.
 
-Compaction took 4 passes of x then y, with the row edges shared with pfal_and2__source.
+Compaction took 3 passes of x then y.

@@ -38,4 +38,4 @@ Retargeted from pfal_and2__source (source template, min_sc rules) by `chmig reta
 
 Contacts are kept single; the redundancy pass is not built yet.
 
-Compaction took 4 passes of x then y, with the row edges shared with buf__source.
+Compaction took 3 passes of x then y.
