@@ -25,7 +25,10 @@ or a device rule stop the build.
 
 The via enclosures taken from the ``squares-grid`` border and the implant and
 NPC enclosures taken from ``cifoutput`` are not rules of the table, so the
-relaxed table leaves them at their minimum.
+relaxed table leaves them at their minimum. ``chmig retarget`` derives the
+implants and NPC of a relaxed slice with those minimum grows (0.125 um and
+0.1 um), and its via pads keep the minimum border, so a relaxed drawing carries
+no margin on them.
 
 Cross-check
 -----------

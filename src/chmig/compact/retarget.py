@@ -20,6 +20,10 @@ PIN_KEYS = {"li": ("LIPIN", "LITXT"), "m1": ("MET1PIN", "MET1TXT"), "m2": ("MET2
             "m3": ("MET3PIN", "MET3TXT")}
 
 
+# n type, p type and name of the layers that take their type from the implant
+IMPLANT_TYPES = {"DIFF": ("ndiff", "pdiff", "diffusion"), "TAP": ("nsd", "psd", "tap")}
+
+
 class RetargetError(Exception):
     pass
 
@@ -77,9 +81,13 @@ def classify(model):
     poly = region(model.on("POLY"))
     left, bottom, right, top = model.boundary
 
-    def under(implant, box, what):
-        inside = (kdb.Region(kdb.Box(*box)) - implant).is_empty()
-        return inside
+    def typed(layer, box):
+        """The n or p type of a diffusion or tap rectangle, from the implant that covers it."""
+        n_kind, p_kind, what = IMPLANT_TYPES[layer]
+        for implant, kind in ((nsdm, n_kind), (psdm, p_kind)):
+            if (kdb.Region(kdb.Box(*box)) - implant).is_empty():
+                return kind
+        raise RetargetError(f"{what} at {place(box)} lies under neither nsdm nor psdm")
 
     def place(box):
         return f"({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) um"
@@ -94,28 +102,16 @@ def classify(model):
         layer, box = rectangle.layer, rectangle.box
         if layer in ("BOUND", "NSDM", "PSDM", "NPC", "STDCELL"):
             continue
-        if layer == "DIFF":
-            if under(nsdm, box, "nsdm"):
-                kind = "ndiff"
-            elif under(psdm, box, "psdm"):
-                kind = "pdiff"
-            else:
-                raise RetargetError(f"diffusion at {place(box)} lies under neither nsdm nor psdm")
-        elif layer == "TAP":
-            if under(psdm, box, "psdm"):
-                kind = "psd"
-            elif under(nsdm, box, "nsdm"):
-                kind = "nsd"
-            else:
-                raise RetargetError(f"tap at {place(box)} lies under neither nsdm nor psdm")
+        if layer in IMPLANT_TYPES:
+            kind = typed(layer, box)
         elif layer == "CONT":
             cut = kdb.Region(kdb.Box(*box))
             if not (cut & poly).is_empty():
                 kind = "pc"
             elif not (cut & diff).is_empty():
-                kind = "ndc" if under(nsdm, box, "nsdm") else "pdc"
+                kind = "ndc" if typed("DIFF", box) == "ndiff" else "pdc"
             elif not (cut & tap).is_empty():
-                kind = "psc" if under(psdm, box, "psdm") else "nsc"
+                kind = "psc" if typed("TAP", box) == "psd" else "nsc"
             else:
                 raise RetargetError(f"licon at {place(box)} lands on neither diffusion, tap nor poly")
         elif layer in LAYER_KINDS:
