@@ -84,7 +84,7 @@ crosscheck: $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json rules/deck_names.
 	@$(call TIMED,$(CHMIG) crosscheck --tables $(BUILD)/rules/min_sc.json $(BUILD)/rules/min.json \
 	  --names rules/deck_names.toml -o $(CROSSCHECK) && cmp $(CROSSCHECK) reports/crosscheck.md,deck cross-check)
 
-layouts: $(GDS) $(PITCH)
+layouts: $(GDS) $(RETARGET_REPORTS) $(PITCH)
 
 $(SOURCE_GDS): $(BUILD)/gds/%__source.gds: slices/%.py templates/source.toml $(BUILD)/rules/min_sc.json $(DRAW_SOURCES)
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) slices/$*.py --template templates/source.toml \
@@ -116,7 +116,8 @@ $(RELAXED_SCHEMATICS): $(BUILD)/schematic/%__relaxed.spice: $(BUILD)/schematic/%
 lef: $(LEFS)
 
 # array LEFs stay out of build/lef, whose files are compared with the committed views
-STACK_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS))) $(addprefix $(BUILD)/lef/arrays/,$(addsuffix .lef,$(ARRAYS)))
+STACK_SLICE_LEFS := $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS)))
+STACK_LEFS := $(STACK_SLICE_LEFS) $(addprefix $(BUILD)/lef/arrays/,$(addsuffix .lef,$(ARRAYS)))
 
 STACK_BENCH := $(BUILD)/benches/stack_fourphase.sp
 
@@ -143,7 +144,7 @@ $(BUILD)/schematic/abut__source.spice: templates/source.toml $(SOURCE_SCHEMATICS
 # the port file is written with its layout, and the LEF rule needs it named as a target
 $(GDS:.gds=.json) $(STACK_GDS:.gds=.json) $(ARRAY_GDS:.gds=.json): %.json: %.gds ;
 
-$(SOURCE_LEFS) $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(STACKS))): $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py src/chmig/connectivity.py
+$(SOURCE_LEFS) $(STACK_SLICE_LEFS): $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py src/chmig/connectivity.py
 	$(CHMIG) lef $< --ports $(BUILD)/gds/$*.json --layermap $(BUILD)/rules/layermap.json -o $@
 
 $(BUILD)/lef/arrays/%.lef: $(BUILD)/gds/%.gds $(BUILD)/gds/%.json $(BUILD)/rules/layermap.json src/chmig/writers/lef.py src/chmig/slicefile.py src/chmig/connectivity.py

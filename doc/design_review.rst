@@ -158,8 +158,8 @@ First review
        compaction of synthetic slices of 109, 1,017 and 10,006 rectangles
        under the relaxed table made about 10 graph edges per rectangle on
        each axis and spent 0.25, 0.31 and 0.28 ms a rectangle building
-       constraints and 8 s solving the largest, at the commit that added
-       this sentence with a sign-off running on the same machine. Profiling the
+       constraints and 8 s solving the largest, in a run at commit 2706330
+       with a sign-off running on the same machine. Profiling the
        10,006-rectangle case found a loop over every gate and diffusion, a
        sweep that scanned every passed box, and a solve order that stalled at
        the zero-weight cycles of touching shapes; mended, that case went from

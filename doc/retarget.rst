@@ -211,7 +211,7 @@ top edge and the row's heights move up with it. The command fails when the
 relaxed least pitch of a slice is above the template pitch (design review R4). The contacts are single, so the relaxed
 figure does not yet hold the doubled contacts of the redundancy pass.
 
-From ``make layouts`` at the commit that added this section:
+From ``make layouts`` at commit 2706330 (``reports/pitch.md``):
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +252,7 @@ Relaxed slices
      - 5.06 x 4.60
      - 10 nfets W 0.36 to 0.42 um, 12 contact-to-gate spacings
 
-These are from ``make layouts`` at the commit that added this section, where
+These are from ``make layouts`` at commit 2706330, where
 ``chmig retarget`` took 0.34 s (``buf``) and 0.65 s (``pfal_and2``) of
 processor time. Both relaxed
 slices pass ``signoff run signoff/slices.toml`` with DRC, LVS, extraction, LEF,

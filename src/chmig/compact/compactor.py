@@ -4,21 +4,15 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from chmig.compact.graph import GRID, ConstraintGraph, InfeasibleError, chain_text
-from chmig.compact.rulebook import (ACTIVE, CROSS_SPACINGS, CUTS, DIFFUSION, ENCLOSURES, LAYER_GROUP, LICON, RuleBook,
-                                    snap_up)
+from chmig.compact.rulebook import (ACTIVE, CROSS_SPACINGS, CUT_GROUPS, CUTS, DIFFUSION, ENCLOSURES, LAYER_GROUP,
+                                    LICON, RuleBook)
 from chmig.compact.sweep import visible_pairs
+from chmig.geometry.draw import snap_up
 
 LAYER_KINDS = {"POLY": "poly", "LI": "li", "MCON": "mcon", "MET1": "m1", "VIA1": "via1", "MET2": "m2",
                "VIA2": "via2", "MET3": "m3", "NWELL": "nwell"}
 KIND_LAYERS = {"ndiff": "DIFF", "pdiff": "DIFF", "nfet": "DIFF", "pfet": "DIFF", "psd": "TAP", "nsd": "TAP"} | {
     kind: "CONT" for kind in LICON} | {kind: layer for layer, kind in LAYER_KINDS.items()}
-
-# written again after compaction, never moved
-DERIVED = ("NSDM", "PSDM", "NPC", "STDCELL")
-
-# the layers a cut joins, below and above
-CUT_LAYERS = {"ndc": ("ndiff", "li"), "pdc": ("pdiff", "li"), "psc": ("psd", "li"), "nsc": ("nsd", "li"),
-              "pc": ("poly", "li"), "mcon": ("li", "m1"), "via1": ("m1", "m2"), "via2": ("m2", "m3")}
 
 AXES = {"x": (0, 2, 1, 3), "y": (1, 3, 0, 2)}
 LOW, HIGH = "lo", "hi"
@@ -42,10 +36,6 @@ class Shape:
     device: str = None
     role: str = None
     island: int = None
-
-    @property
-    def layer(self):
-        return KIND_LAYERS[self.kind]
 
     def span(self, axis):
         low, high, _, _ = AXES[axis]
@@ -105,9 +95,9 @@ def touches(first, second):
         gap(first.span("x"), second.span("x")) == 0 and gap(first.span("y"), second.span("y")) == 0)
 
 
-def contains(outer, inner, grow_x=0, grow_y=0):
-    return (outer.box[0] <= inner.box[0] - grow_x and outer.box[1] <= inner.box[1] - grow_y
-            and outer.box[2] >= inner.box[2] + grow_x and outer.box[3] >= inner.box[3] + grow_y)
+def contains(outer, inner):
+    return (outer.box[0] <= inner.box[0] and outer.box[1] <= inner.box[1]
+            and outer.box[2] >= inner.box[2] and outer.box[3] >= inner.box[3])
 
 
 def near_pairs(shapes, reach):
@@ -177,7 +167,7 @@ class Compactor:
         # shapes of one layer and different nets must not touch; the passes keep them apart
         for first, second in near_pairs(self.shapes, 0):
             group = LAYER_GROUP.get(first.kind)
-            if group != LAYER_GROUP.get(second.kind) or group in ("licon", "mcon", "via1", "via2"):
+            if group != LAYER_GROUP.get(second.kind) or group in CUT_GROUPS:
                 continue
             if first.net == second.net or not touches(first, second):
                 continue
@@ -192,8 +182,7 @@ class Compactor:
         rules = self.rules
         self.device_size = {}
         for gate in self.gates:
-            current = gate.role
-            along = "x" if current == "x" else "y"
+            along = gate.role
             across = "y" if along == "x" else "x"
             length = gate.span(along)[1] - gate.span(along)[0]
             width = gate.span(across)[1] - gate.span(across)[0]
@@ -295,7 +284,6 @@ class Compactor:
         rules = self.rules
         frame = self.frame
         graph = ConstraintGraph()
-        low_index, high_index, _, _ = AXES[axis]
         shapes = self.shapes
 
         def lo(shape):
@@ -339,8 +327,7 @@ class Compactor:
                 graph.fix(lo(shape), frame.pc_x - frame.pc_width // 2, "template power-clock track")
                 graph.fix(hi(shape), frame.pc_x + frame.pc_width // 2, "template power-clock track")
             else:
-                rule = rules.width(shape.kind) if shape.kind in ("ndiff", "pdiff", "psd", "nsd", "poly", "li", "m1",
-                                                                  "m2", "m3", "nwell") else None
+                rule = rules.width(shape.kind)
                 least = rule.value if rule else GRID
                 name = rule.name if rule else "width"
                 extra = self.extent.get((shape.number, axis))
@@ -388,29 +375,23 @@ class Compactor:
                         low_side, high_side = second_side, first_side
                     else:
                         low_side, high_side = first_side, second_side
-                    distance = 0
                     if low_side == LOW and high_side == HIGH and overlap_rule:
                         # an overlap keeps at least the target's layer width, so that no neck of
                         # the source's narrower width survives a wider rule
-                        distance = overlap_rule.value
-                        graph.add_constraint(u, v, distance, f"overlap {overlap_rule.name}")
-                        continue
-                    if extend and (u, v) in extend:
-                        rule = extend[(u, v)]
-                        graph.add_constraint(u, v, rule.value, rule.name)
-                        continue
-                    graph.add_constraint(u, v, distance, "order")
+                        graph.add_constraint(u, v, overlap_rule.value, f"overlap {overlap_rule.name}")
+                    elif extend and (u, v) in extend:
+                        graph.add_constraint(u, v, extend[(u, v)].value, extend[(u, v)].name)
+                    else:
+                        graph.add_constraint(u, v, 0, "order")
 
         for first, second in near_pairs(shapes, 0):
             if not touches(first, second) or "access" in (first.role, second.role):
                 continue
             group_first, group_second = LAYER_GROUP.get(first.kind), LAYER_GROUP.get(second.kind)
             kinds = {first.kind, second.kind}
-            if group_first == group_second and group_first not in ("licon", "mcon", "via1", "via2"):
+            if group_first == group_second and group_first not in CUT_GROUPS:
                 if first.net == second.net or (group_first == "active" and kinds & {"nfet", "pfet"}):
-                    width = rules.width(first.kind) if first.kind in ("ndiff", "pdiff", "psd", "nsd", "poly", "li",
-                                                                       "m1", "m2", "m3", "nwell") else None
-                    keep_order(first, second, width)
+                    keep_order(first, second, rules.width(first.kind))
                 continue
             if kinds & {"nfet", "pfet"} and "poly" in kinds:
                 gate, poly = (first, second) if first.kind in ("nfet", "pfet") else (second, first)

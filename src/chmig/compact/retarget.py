@@ -20,6 +20,13 @@ PIN_KEYS = {"li": ("LIPIN", "LITXT"), "m1": ("MET1PIN", "MET1TXT"), "m2": ("MET2
             "m3": ("MET3PIN", "MET3TXT")}
 
 
+# written again after compaction, never moved
+DERIVED = ("NSDM", "PSDM", "NPC", "STDCELL")
+
+# what derive_layers takes each type as
+DERIVED_FROM = {"ndiff": "ndiff", "nfet": "ndiff", "pdiff": "pdiff", "pfet": "pdiff", "nsd": "ntap", "psd": "ptap",
+                "pc": "poly_contacts"}
+
 # n type, p type and name of the layers that take their type from the implant
 IMPLANT_TYPES = {"DIFF": ("ndiff", "pdiff", "diffusion"), "TAP": ("nsd", "psd", "tap")}
 
@@ -100,7 +107,7 @@ def classify(model):
 
     for rectangle in model.rectangles:
         layer, box = rectangle.layer, rectangle.box
-        if layer in ("BOUND", "NSDM", "PSDM", "NPC", "STDCELL"):
+        if layer == "BOUND" or layer in DERIVED:
             continue
         if layer in IMPLANT_TYPES:
             kind = typed(layer, box)
@@ -170,13 +177,10 @@ def label_shapes(model, shapes):
                    and shape.role != "access"]
         if not holders:
             raise RetargetError(f"port {label.name} has no {label.metal} left to carry its label")
-        if label.name in {port.name for port in model.ports if port.use == "SIGNAL"}:
-            holder = next(shape for shape in holders if shape.role == "pin")
-        else:
-            holder = max(holders, key=lambda shape: ((shape.box[2] - shape.box[0]) * (shape.box[3] - shape.box[1]),
-                                                     -shape.number))
-            if any(shape.role in ("rail", "power clock") for shape in holders):
-                holder = next(shape for shape in holders if shape.role in ("rail", "power clock"))
+        # a signal's pin, else a rail or the power-clock track, else the largest rectangle
+        holder = max(holders, key=lambda shape: (shape.role == "pin", shape.role in ("rail", "power clock"),
+                                                 (shape.box[2] - shape.box[0]) * (shape.box[3] - shape.box[1]),
+                                                 -shape.number))
         placed.append((label, holder))
     return placed
 
@@ -218,12 +222,10 @@ def build_layout(model, result, derived, layer_map, name):
 
 
 def derive(result, target_table):
-    shapes = {"ndiff": [], "pdiff": [], "ntap": [], "ptap": [], "poly_contacts": []}
+    shapes = {key: [] for key in set(DERIVED_FROM.values())}
     for shape in result.shapes:
-        key = {"ndiff": "ndiff", "nfet": "ndiff", "pdiff": "pdiff", "pfet": "pdiff", "nsd": "ntap", "psd": "ptap",
-               "pc": "poly_contacts"}.get(shape.kind)
-        if key:
-            shapes[key].append(tuple(shape.box))
+        if shape.kind in DERIVED_FROM:
+            shapes[DERIVED_FROM[shape.kind]].append(tuple(shape.box))
     return derive_layers(shapes, (0, 0, result.width, result.height), target_table)
 
 
@@ -249,7 +251,7 @@ def report_text(name, source, model, result):
     else:
         lines.append("No device changed its W, L or contact-to-gate spacing.")
     lines += ["", "## Contacts", "", "Contacts are kept single; the redundancy pass is not built yet.", ""]
-    lines += [f"Compaction took {result.passes} passes of x then y."]
+    lines += [f"Compaction took {result.passes} pass{'es' if result.passes > 1 else ''} of x then y."]
     return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from chmig.compact.graph import GRID
+from chmig.geometry.draw import snap_up
 from chmig.rules.table import RuleError
 
 # Magic types of the compacted shapes; gates take the table's own fet names
@@ -9,6 +9,7 @@ DIFF_CUTS = ("ndc", "pdc")
 TAP_CUTS = ("psc", "nsc")
 LICON = DIFF_CUTS + TAP_CUTS + ("pc",)
 CUTS = LICON + ("mcon", "via1", "via2")
+CUT_GROUPS = ("licon", "mcon", "via1", "via2")
 
 # the cut of each contact type, as the table's contacts name it
 CONTACT_OF = {kind: "licon" for kind in LICON} | {"mcon": "mcon", "via1": "via1", "via2": "via2"}
@@ -82,10 +83,6 @@ LAYER_GROUP = {kind: "active" for kind in ACTIVE} | {kind: "licon" for kind in L
 }
 
 
-def snap_up(value):
-    return -(-value // GRID) * GRID
-
-
 @dataclass(frozen=True)
 class Rule:
     name: str
@@ -137,7 +134,10 @@ class RuleBook:
     # single layers
 
     def width(self, kind):
-        name = WIDTH_RULES[kind]
+        """The width rule of a drawn layer, None for cuts and gates, whose sizes are fixed."""
+        name = WIDTH_RULES.get(kind)
+        if name is None:
+            return None
         return Rule(name, self.need(name, kind, kinds=("width",)))
 
     def cut(self, kind):
@@ -147,7 +147,7 @@ class RuleBook:
     def spacing(self, kind):
         group = LAYER_GROUP[kind]
         name = SPACING_RULES[group]
-        if group in ("licon", "mcon", "via1", "via2"):
+        if group in CUT_GROUPS:
             return Rule(name, self.table.contact(CONTACT_OF[kind]).grid_spacing)
         return Rule(name, self.need(name, kind, kind, kinds=("spacing",)))
 
