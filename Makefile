@@ -47,7 +47,7 @@ VERILOG := $(addprefix $(BUILD)/verilog/,$(addsuffix .v,$(CELLS)))
 BENCH_SOURCES := $(addprefix src/chmig/characterise/,arcs.py constraints.py logic.py models.py ramp.py run.py \
   setup.py spice.py stimulus.py waveform.py) benches/characterise.toml
 
-.PHONY: all venv rules layouts schematics lef stacks models test pins crosscheck signoff check pending clean fault-cell
+.PHONY: all venv rules layouts schematics lef stacks models test pins check-rules crosscheck signoff check pending clean fault-cell
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -194,6 +194,16 @@ pins: layouts
 	  $(CHMIG) pins $(BUILD)/gds/$$cell.gds --ports $(BUILD)/gds/$$cell.json --template $$template \
 	  --rules $(BUILD)/rules/$$table.json || status=1; done; exit $$status),pin access)
 
+# every slice measured against its own table: source slices against min_sc, retargeted ones against their template's
+check-rules: layouts
+	@$(call TIMED,(status=0; for cell in $(SOURCE_CELLS); do echo "$$cell:"; \
+	  $(CHMIG) check-rules $(BUILD)/gds/$$cell.gds --table $(BUILD)/rules/min_sc.json \
+	  --ports $(BUILD)/gds/$$cell.json || status=1; done; \
+	  for cell in $(RELAXED_CELLS); do template=templates/$${cell##*__}.toml; \
+	  table=$$(sed -n 's/^rule_set = "\(.*\)"/\1/p' $$template); echo "$$cell:"; \
+	  $(CHMIG) check-rules $(BUILD)/gds/$$cell.gds --table $(BUILD)/rules/$$table.json \
+	  --ports $(BUILD)/gds/$$cell.json || status=1; done; exit $$status),own rule check)
+
 # each stage prints its own time, so CI can hold it against the budget
 TIMED = start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -206,7 +216,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: all test pins crosscheck signoff
+check: all test pins check-rules crosscheck signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -63,7 +63,13 @@ def measure(count, trials, seed):
     pitch = extent + 5 * (extent // 100)
     fixed = build(boxes, pairs, pitch)
     _, fixed_time = timed(fixed.solve)
-    _, spread_time = timed(fixed.spread)
+
+    # the drawn places as targets: rows drawn wider than the boundary must give up their room
+    targets = {}
+    for number, (left, _, right, _) in enumerate(boxes):
+        targets[(number, "lo")], targets[(number, "hi")] = left, right
+    placed, nearest_time = timed(lambda: fixed.nearest(targets))
+    moved = sum(placed[node] != value for node, value in targets.items())
 
     # widenings of random gaps, as the contact pass makes them
     rng = random.Random(seed + 1)
@@ -98,7 +104,8 @@ def measure(count, trials, seed):
         "build s": build_time,
         "solve s": solve_time,
         "fixed s": fixed_time,
-        "spread s": spread_time,
+        "nearest s": nearest_time,
+        "edges moved": f"{moved}/{len(targets)}",
         "cycle s": cycle_time,
         "trial ms": 1000 * trial_time,
         "accepted": f"{accepted}/{trials}",
@@ -112,7 +119,8 @@ GATE_WIDTH = 420
 ENDCAP = 140
 END_PIECE = 300
 INNER_PIECE = 280
-CHAIN_GAP = 400
+# chains drawn 280 nm apart, short of the relaxed diff/tap.3 (0.295 um), so that the solve must move them
+CHAIN_GAP = 280
 ROW_BOTTOMS = (800, 1900, 3000)
 
 

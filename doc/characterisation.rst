@@ -43,11 +43,12 @@ Benches
 -------
 
 A bench loads only the FET model files of the kit's combined library for its
-corner, found in the corner's ``.lib`` section of ``sky130.lib.spice``, because
-the whole section took about 9 s to load in that test, on the commit that
-added it, against a fraction of a second. A
-test in ``tests/test_characterise.py`` runs one transient both ways and
-requires the same delay to 0.1%. All points of one cell at one corner run in
+corner, found in the corner's ``.lib`` section of ``sky130.lib.spice``. The
+test ``test_fet_models_give_the_delay_of_the_whole_library`` in
+``tests/test_characterise.py`` runs one inverter transient both ways and
+requires the same delay to 0.1%. Each of its two benches, timed three times on
+commit 0732aa3, took 6.4 to 6.7 s with the whole section and 0.16 to 0.22 s
+with the FET files alone. All points of one cell at one corner run in
 one ngspice process with one thread, and the constraint brackets take four
 more processes. The integration settings are those of the sign-off's own arc
 benches.

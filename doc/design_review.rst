@@ -85,7 +85,7 @@ First review
        exact least pitch and 5 nm less, which stops with the chain and leaves
        no file, and runs ``chmig min-pitch`` on a template at that pitch and
        5 nm below it. The least pitch with doubled contacts waits for the
-       redundancy pass (``chmig:tool:min_pitch``).
+       redundancy pass (``chmig:figure:min_pitch_doubled``).
    * - R5
      - Names with several values (poly.8, licon.11, diff/tap.2) break a
        name-only cross-check, and a cut given a margin trips the deck's
@@ -140,8 +140,9 @@ First review
      - ``chmig.characterise.models.fet_lines`` picks the FET files from the
        corner's section; ``tests/test_characterise.py`` gives the same delay
        to 0.1% with them and with the whole section. Three slews and three
-       loads per corner; ``make -j8 all`` took about three minutes from a
-       clean build on the commit that closed this row.
+       loads per corner. ``make -j2 all`` on a clean clone of commit 0732aa3,
+       with the Python packages already installed, took 382 s, the
+       characterisation of all four slices included.
    * - R9
      - Bellman-Ford takes 1.1 s to find a positive cycle on 362 variables, so
        about 30 failed contact doublings a slice cost 22 minutes a library.
@@ -164,7 +165,7 @@ First review
        sweep that scanned every passed box, and a solve order that stalled at
        the zero-weight cycles of touching shapes; mended, that case went from
        163 s to 29 s in runs that are not kept. The redundancy pass itself is
-       not built yet (``chmig:tool:contacts``).
+       not built yet (``chmig:part:contacts``).
    * - R10
      - Sign-off of 30 slices and 20 to 30 stacks with faults that rebuild the
        whole library outgrows the 60-minute CI.
@@ -352,7 +353,7 @@ and the LEF writer run on a damaged GDS.
        Makefile named it.
      - low
      - The template states the pitch as an estimate held on
-       ``chmig:tool:min_pitch``, and the Makefile reads the ``[stacks]``
+       ``chmig:figure:min_pitch_doubled``, and the Makefile reads the ``[stacks]``
        table.
      - No test. The template, README and Makefile were corrected.
 
@@ -431,12 +432,14 @@ change, who reported V1 to V5.
      - ``signoff run signoff/slices.toml`` (logic at tt and ss).
    * - V5
      - Pull-downs gated by the complement function make the slices PFAL with
-       a 2N-2N2P discharge network, and the input capacitance more than
-       doubles (0.56 to 0.90 fF on the eight-device cell in an earlier
-       sign-off arcs run, 1.2 to 2.2 fF now).
+       a 2N-2N2P discharge network, and every input now drives a discharge
+       gate besides its tree gate, so its capacitance grows. In
+       ``make -j2 all`` on a clean clone of commit 0732aa3 the inputs of
+       ``pfal_and2__source`` take 1.2 to 2.2 fF, against 0.63 to 0.72 fF for
+       the one gate of each ``buf__source`` input.
      - low
-     - The slices are named PFAL with a discharge network in
-       ``doc/slices.rst`` and the README, and the Liberty carries the new
+     - The slices are named PFAL with a discharge network in Slices (PFAL
+       discharge network) and the README, and the Liberty carries the new
        capacitances.
      - ``reports/characterisation.md`` (pin capacitance).
 
@@ -495,10 +498,10 @@ two compactor faults.
        a shape with only a lower bound on its size grows as well as its gaps
        (a 0.4 um li became 1.59 um tall in a test at 4.60 um).
      - low
-     - None yet. The grown shapes are legal and the slices pass DRC, LVS and
-       the arcs; the spread that keeps sizes belongs to the pitch fitter
-       (``chmig:tool:pitch_fitter``).
-     - ``doc/retarget.rst`` states it.
+     - The spread is gone. Every edge is placed as near its source place as
+       the rules allow (Q1), so a shape grows only where a rule asks it to.
+     - ``tests/test_placement.py``
+       (``test_a_wire_longer_than_its_rules_keeps_its_length``).
    * - C5
      - The derivation is given no diffusion contacts, so an NPC bridge that
        closes a gap between two poly contacts is not checked against licon.4
@@ -550,7 +553,7 @@ a template were solved together in y) reported the faults below.
      - None yet. The redundancy pass must run between the least x solve and
        the rounding and pin placement, and ``chmig min-pitch`` must double
        contacts under ``relaxed``.
-     - Open in ``chmig:tool:contacts`` and ``chmig:tool:min_pitch``.
+     - Open in ``chmig:part:contacts`` and ``chmig:figure:min_pitch_doubled``.
    * - W3
      - The y spread changes the spans that the next x pass sees, and the
        loop accepted a slice still moving at the pass limit, whose last y
@@ -588,7 +591,8 @@ a template were solved together in y) reported the faults below.
      - medium
      - Tracks within met2 spacing of a met2 PC track are passed over, and
        ``chmig retarget`` refuses a template whose grid is not symmetric.
-       Pads are placed first-fit in shape order.
+       Pads keep their present track where they can (Q1) and search the
+       others together (N1).
      - ``tests/test_retarget.py``
        (``test_pin_pads_pass_over_the_power_clock_track``, three PC places).
    * - W7
@@ -600,8 +604,9 @@ a template were solved together in y) reported the faults below.
      - Half spacings are rounded up to the grid. An overlap keeps at least
        the target's layer width.
      - ``tests/test_retarget.py`` (``test_an_overlap_keeps_the_target_width``,
-       ``test_half_spacing_at_the_edge_is_rounded_up``); the own check against
-       the relaxed table is still open (``chmig:check:relaxed_rules``).
+       ``test_half_spacing_at_the_edge_is_rounded_up``); ``chmig check-rules``
+       measures every relaxed slice against the relaxed table in
+       ``make check`` (Q4).
    * - W8
      - A joint y graph over every slice grows with the slice count, and
        every accepted widening re-solves it.
@@ -632,3 +637,255 @@ a template were solved together in y) reported the faults below.
      - Kept as a cheap guard for shapes given to the compactor directly; LVS
        is the check that counts, as C2 shows.
      - ``tests/test_compactor.py`` (``test_wrong_input_is_refused``).
+
+Review of the plan's later changes
+----------------------------------
+
+After the compactor landed, the plan was changed and reviewed again by one
+reviewer given only the requirements and the plan. The findings T1 to T5
+are kept here with the work that answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Characterisation took 540 core-seconds for four slices in a timed
+       ``make -j8 models``, so thirty slices would need over 40 minutes on
+       two cores, and 30 stacks and 3 arrays about 22 minutes more.
+     - high
+     - None yet. The budget per slice and a timed two-core run of
+       ``.ci/run`` come with the next central slices.
+     - Open in ``chmig:slice:pfal_ao21`` and the rows of the slices still to
+       be drawn.
+   * - T2
+     - The even spread of the y slack, the pin track at the least position
+       and the width rounded up from the least width move a drawing that
+       already fits (a relaxed-to-relaxed rerun moved 0.29 um2 of met1 in
+       ``pfal_and2`` and 0.52 um2 of NPC in ``buf``).
+     - high
+     - No spread. Every edge is placed nearest its source place, the pin
+       track comes from that placement with the present track first, and the
+       width is the greater of the present width and the rounded least width
+       (Q1).
+     - ``tests/test_placement.py``: every slice retargeted to its own
+       template is unchanged, and a relaxed slice retargeted twice equals
+       once.
+   * - T3
+     - Two chains into one template write the same cell, and tight back to
+       source writes a second ``pfal_and2__source`` whose 0.42 um nfets fail
+       LVS against the 0.36 um schematic.
+     - high
+     - None yet. One cell name and folder per chain come with the tight
+       template.
+     - Open in ``chmig:template:tight`` and ``chmig:part:pitch_fitter``.
+   * - T4
+     - In relaxed ``pfal_and2`` the n row from the slice edge to the PC cut
+       has no slack, so 2 of 12 contact sites left of the fixed PC track can
+       never be doubled.
+     - medium
+     - None yet. The PC place of the relaxed and tight templates is chosen
+       with the redundancy pass, from ``chmig min-pitch`` with doubled
+       contacts.
+     - Open in ``chmig:part:contacts`` and
+       ``chmig:figure:min_pitch_doubled``.
+   * - T5
+     - A shrinking band has many equal optima, so different solvers or node
+       orders give different drawings.
+     - medium
+     - The placement reads back the least of the optimal positions, which is
+       unique, and shapes are numbered from the merged geometry, not from the
+       order of the shapes in the GDS.
+     - ``tests/test_compact_graph.py``
+       (``test_nearest_is_the_least_optimum_on_random_systems`` against a
+       brute-force search), ``tests/test_placement.py``
+       (``test_nearest_takes_the_least_of_equal_optima``,
+       ``test_a_shuffled_shape_order_gives_the_same_slice``).
+
+Second review of the retargeter
+-------------------------------
+
+A review of main at commit 0732aa3 ran ``chmig retarget`` on its own outputs
+and on slices it had not been run on, audited the tests of the project's own
+checks, and compared chmig with the flows it replaces. It found the cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A relaxed ``buf`` retargeted to its own template moved 1.449 um2 and
+       a third pass 0.443 um2 more, the PC tap's via1 sliding down its track
+       while its met1 grew; ``pfal_and2__relaxed`` moved 0.701 um2.
+     - high
+     - Least total displacement, solved as its dual min-cost flow by
+       networkx's ``network_simplex``; pads start on a landing the drawing
+       already offers; pin boxes and labels ride on the rectangle that held
+       them; the source's implants and NPC are kept where they still hold.
+       The report gives the displacement per layer.
+     - ``tests/test_placement.py`` (own template unchanged for both slices,
+       relaxed twice equals once, shuffled order, a long wire kept, the
+       displacement figures against a hand count).
+   * - Q2
+     - On a new PFAL OR2 slice, input B's li ran under the PC track after a
+       retarget to relaxed, and ``chmig pins`` then found no landing; the
+       same happened to A_N on the way back to the source template.
+     - high
+     - li and met1 of a signal pin's net drawn clear of the PC track stay on
+       their side, and ``chmig retarget`` runs the landing check before
+       anything is written.
+     - ``tests/cases/retarget/near_band.py`` (an input wire 5 nm right of
+       the track, which the retargeter of 0732aa3 stretched under it) in
+       ``tests/test_placement.py``, retargeted there and back; a wire drawn
+       under the track stops the run with the pin named.
+   * - Q3
+     - A wrong ``--from`` template was accepted and reported as such.
+     - medium
+     - The port file's template and rule set must match ``--from``.
+     - ``tests/test_retarget.py``
+       (``test_a_slice_of_another_template_is_refused_and_writes_nothing``).
+   * - Q4
+     - No own check measured a drawing against its own table, so a relaxed
+       drawing at minimum values would pass, and the generator's poly.2
+       error on an OR2 probe went unseen.
+     - high
+     - ``chmig check-rules`` measures widths, spacings, enclosures,
+       extensions, contact-to-gate distances, cut sizes and areas of the
+       written GDS with klayout.db region checks, sharing no code with the
+       compactor. Rules it does not measure are listed with their reason in
+       ``rules/unchecked.toml``.
+     - ``make check-rules`` in ``make check`` on every source slice against
+       ``min_sc`` and every relaxed slice against ``relaxed``;
+       ``tests/test_check_rules.py`` (each rule met and 5 nm short, worst
+       first in both orders, a hand count, the poly.2 case).
+   * - Q5
+     - The setup and hold re-check shared the characteriser's stimulus and
+       judge, so a PC edge taken at the start of its ramp moved buf setup
+       from -0.126 to -0.605 ns and passed.
+     - medium
+     - The test measures the PC and data 50 % crossings in the simulated
+       waveforms with its own code and compares their gap with the reported
+       value within 2 ps; the edge times of ``constraint_sources`` are
+       compared with a hand calculation; the safe-ramp test runs its own
+       search instead of reading ``build/``.
+     - ``tests/test_characterise.py``
+       (``test_constraint_works_at_its_value_and_not_30_percent_short``,
+       ``test_constraint_sources_place_the_edges``,
+       ``test_safe_ramp_works_and_half_of_it_fails``).
+   * - Q6
+     - The stack bench's errors and swing were never run on set levels.
+     - medium
+     - A stub stack of PWL sources drives the outputs 1 mV either side of
+       each threshold and to levels whose swing is calculated in the test.
+     - ``tests/test_stack_bench.py``.
+   * - Q7
+     - ``chmig`` with no command exited 0, ``-o`` on a file ended in a
+       traceback, a PC offset of 9.0 um failed as a pin-track cycle, a missing
+       GDS was named as a missing port file, and a foreign cell was refused
+       one layer at a time.
+     - low
+     - Each is refused with its cause named, a foreign cell with its height
+       against the pitch and every unsupported layer in one message.
+     - ``tests/test_retarget.py``. A PC track too near the left of ``buf``
+       (0.25 to 1.10 um) still stops as a pin-track cycle without naming
+       ``power_clock.offset_um``, a listed miss
+       (``test_a_power_clock_with_too_little_room_on_its_left_names_the_offset``).
+   * - Q8
+     - Pending rows named chmig's own parts ``tool:``, and figures in the
+       documents did not name their runs.
+     - low
+     - chmig's parts are ``chmig:part:*`` rows, and each figure names its
+       run.
+     - ``signoff/pending``; this document and the characterisation
+       document.
+   * - Q9
+     - Two columns of slices 0.46 um apart failed nwell.2a in a routed
+       block.
+     - medium
+     - The slices document states that columns abut or stand at least
+       nwell.2a apart (three met2 tracks).
+     - The routing runs of the review are not kept, and no target repeats
+       them.
+
+Review of the placement change
+------------------------------
+
+The placement of Q1 changes the plan's compaction. One reviewer given only the
+requirements, the plan and the change worked cases through it on a copy of the
+code and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Pads given tracks one at a time and never revised stopped
+       ``pfal_and2`` with the PC track at 1.40 um as a positive cycle,
+       although the same pads in reverse order fit.
+     - high
+     - A pad that finds no track sends the search back to the pads before it
+       (200 tracks tried at most), and the slice then grows by up to two
+       width steps.
+     - ``tests/test_placement.py``
+       (``test_pads_that_block_each_other_find_their_tracks_together``),
+       ``tests/test_retarget.py``
+       (``test_power_clock_moved_within_the_slice_is_retargeted``).
+   * - N2
+     - The kept NPC stripe covered pMOS diffusion contacts and gates when the
+       pitch shrank to 4.14 um, and the kit's DRC failed it on licon.4 (a
+       probe run of ``signoff run --only drc`` that is not kept).
+     - high
+     - A drawn implant or NPC is kept only where nothing it must keep clear of
+       came nearer to it than in the source; otherwise it is derived again.
+     - ``tests/test_placement.py``
+       (``test_a_kept_npc_stripe_is_derived_again_when_gates_come_nearer``).
+   * - N3
+     - A slice with no signal port (a strap) was refused by the landing
+       check.
+     - high
+     - The landing check is skipped where the port file lists no signal.
+     - ``tests/test_placement.py``
+       (``test_a_slice_without_signal_ports_is_retargeted``).
+   * - N4
+     - A pin whose drawing offers a landing only with the pad laid along the
+       track moved its neighbours by 25 nm.
+     - medium
+     - The pad's first place is searched in both orientations.
+     - ``tests/test_placement.py``
+       (``test_a_landing_along_the_track_holds_the_drawing``).
+   * - N5
+     - The scaling bench's slices no longer moved, and the least-displacement
+       solve grows faster than linearly with the graph.
+     - medium
+     - The bench draws its chains 15 nm short of the relaxed diff/tap.3 and
+       times the placement. ``python benches/compact_scaling.py --sizes 100
+       1000 3000`` on the commit that lands this row gave 0.06, 2.1 and
+       6.4 s for the placement of 200, 2,000 and 6,000 edge variables, and
+       0.20, 3.0 and 12.2 s of solving for slices of 109, 1,017 and 3,002
+       rectangles. The slices of the library have about 200 rectangles, so
+       the growth is accepted for now.
+     - ``benches/compact_scaling.py``.
+   * - N6
+     - The report counted gates as diffusion rectangles and said that every
+       derived layer is drawn again.
+     - low
+     - Gates are a row of their own, and the text names what is not counted.
+     - ``tests/test_placement.py``
+       (``test_the_report_gives_displacement_per_layer``).
+

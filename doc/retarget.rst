@@ -131,18 +131,40 @@ the source still do and abutting slices keep the whole spacing. The n-well is
 compacted as a drawn layer, so the ndiff-to-pdiff distance through the well is
 diff/tap.9 plus diff/tap.8 (0.52 um under ``min_sc``, design review R3).
 
+Placement
+---------
+
+Every edge is placed as near its present position as the constraints allow.
+The least total displacement is a linear programme whose dual is a min-cost
+circulation: each constraint ``v >= u + d`` is an uncapacitated arc of cost
+``-d``, and each edge is tied to a ground node by a pair of arcs of capacity 1
+and cost ``-s`` and ``s`` for its present position ``s``. networkx's
+``network_simplex`` finds the flow, and the positions are read back as the
+longest paths over its residual arcs (``ConstraintGraph.nearest``). A
+shrinking band has many equal optima, and the read-back returns the least of
+them, which is unique and does not depend on the solver's node order. Shapes
+are numbered in the order of the slice model, which follows the merged
+geometry of each layer and not the order of the shapes in the GDS, so a slice
+read in another shape order comes out the same.
+
+A drawing that already meets the target table and pitch therefore comes out
+unchanged, and a wire drawn longer than its rules need keeps its drawn length.
+Every slice retargeted to the template and table it was drawn for gives an
+identical GDS, and a relaxed slice retargeted again equals itself
+(``tests/test_placement.py``).
+
 Passes
 ------
 
 x is solved first and then y, and the pair is repeated until nothing moves. A
 slice still moving after eight passes stops the run, because the last y pass
-may have made neighbours that no x pass has seen. An x pass solves for the
-least positions, puts each signal pin on a met2 track, rounds the slice width
-up to the template's width grid and solves again with that width fixed. A y
-pass has both edges fixed by the pitch and the row's parts fixed at the
-template's heights, solves, and then spreads every variable within its
-feasible interval, so that the slack of the pitch is shared out rather than
-left at the top.
+may have made neighbours that no x pass has seen. An x pass first finds the
+least slice width, takes the greater of that width rounded up to the
+template's width grid and the present width, and fixes it. It then places
+every edge, puts each signal pin's landing pad on a met2 track and places the
+edges again with the pads fixed. A y pass has both edges fixed by the pitch
+and the row's parts fixed at the template's heights, and places the edges
+within them.
 
 The row is fixed because a free one does not abut: with only the rails fixed,
 ``buf`` and ``pfal_and2`` came out with li rails that differed by up to
@@ -151,22 +173,44 @@ li.3 at two abutments. With the row fixed the same row passed the kit's DRC
 (probe runs of ``signoff run --only drc`` that are not kept). Solving all the
 slices of a template together with shared row heights also passed, but tied
 every slice's drawing to every other slice, so that adding a slice moved the
-ones already signed off (design review W1). The spread moves shapes that have only a lower bound on their size as
-well as the gaps, so a wire can come out longer than it was drawn. After each
-pass every island of a layer with an area rule is measured, and an island below
-the rule gets a longer lower bound on its widest rectangle for the next x pass
-(design review R7).
+ones already signed off (design review W1). After each pass every island of a
+layer with an area rule is measured, and an island below the rule gets a
+longer lower bound on its widest rectangle for the next x pass (design
+review R7).
+
+Pin access
+----------
 
 A signal pin gets a met1 landing pad that is held clear of other met1 like any
 met1 shape but never drawn. It is as large as a via1 or an mcon with its met1
-enclosures, its long side across the track, and the pin's own metal must hold
-the cut under it. The pad goes on the first met2 track at or right of its
-least position on which the graph stays solvable (one Dijkstra search per
-trial), passing over tracks whose met2 pad would come within met2 spacing of
-a met2 power-clock track, so ``chmig pins`` finds a landing on every relaxed
-slice. The template's width grid must be a multiple of its met2 pitch with the
-tracks half a pitch from the edge, so that a mirrored slice keeps its pins on
-the grid; ``chmig retarget`` refuses any other template.
+enclosures, its long side across the track, and one rectangle of the pin's own
+piece of metal must hold the cut under it. The pad starts where the drawing
+already offers a landing: on a met2 track, with the cut inside a rectangle of
+the piece and the pad clear of other met1 by met1.2, the landing nearest the
+pin's centre, laid across the track if it fits and else along it, as
+``chmig pins`` also tries both. Where the drawing offers none, the pad starts
+across the track on the pin's centre. After the x placement each pad is put on
+its present track if the graph stays solvable there (one Dijkstra search per
+trial), else on the solvable track nearest where the placement put it. Tracks
+whose met2 pad would come within met2 spacing of a met2 power-clock track are
+passed over. The pads are taken in shape order, and where a pad finds no
+track the search goes back to the pads before it and tries their other tracks,
+up to 200 tracks tried in all. Where no assignment is found, the slice grows by
+one step of its width grid and the search is repeated, at most twice, and the
+run then stops with the pin that found no track.
+
+Every li and met1 rectangle of a signal pin's net that lies clear of the
+power-clock track in the source is held on its side of the track, so no pin
+wire is stretched under it. Before anything is written, ``chmig retarget``
+runs the landing check of ``chmig pins`` on the drawing it has made, and a pin
+without a via1 landing on the met2 grid stops the run with the pin and the
+reason named. The template's width grid must be a multiple of its met2 pitch
+with the tracks half a pitch from the edge, so that a mirrored slice keeps its
+pins on the grid, and ``chmig retarget`` refuses any other template.
+
+Each port's pin box and label are carried on the rectangle that held the pin
+box in the source: an edge that lay on that rectangle's edge stays on it, and
+the others keep their distance from its lower edges.
 
 A positive cycle stops the run with the shortfall in um and the chain of rule
 names on the cycle, from the origin round to the template pitch, for example
@@ -176,6 +220,17 @@ diff/tap.10 -> slice edge -> template pitch``.
 Derived layers
 --------------
 
+The implants of the source, as a pair, and its NPC are kept as drawn where
+they still pass every check below around the compacted shapes, and where no
+shape that they must keep clear of has come nearer to them than the nearest
+one was in the source: diffusion and taps of the other type for an implant,
+gates and diffusion contacts for NPC. The tables hold no rule between NPC and a
+gate or a diffusion contact (npc.4 and licon.13 are rules of the kit's KLayout
+deck only), so the source drawing, which passed the kit's DRC, stands in for
+them. The full-width implant bands and the NPC stripe of the generators thus
+survive a retarget that leaves them valid, and a pitch that brings the device
+rows nearer to the stripe has its NPC derived again. Otherwise the layer is
+derived again.
 ``src/chmig/compact/derive.py`` grows nsdm and psdm by 0.125 um around the n
 and p diffusion and taps, and NPC by 0.1 um around the poly contacts. Gaps and
 notches narrower than the layer's spacing (0.38 um for the implants, 0.27 um
@@ -269,9 +324,11 @@ Faults
      - patch
      - caught by
    * - ``poly_merge``
-     - the compactor leaves poly over a grown gate out of poly.2, so the
-       gate poly of ``pfal_and2__relaxed`` runs into the poly of the
-       neighbouring inputs
+     - the compactor leaves poly over a grown gate out of poly.2 and leaves
+       the x edges at their least positions, so the gate poly of
+       ``pfal_and2__relaxed`` is pulled into the poly of the neighbouring
+       inputs. The placement nearest the source pulls no shape towards
+       another, so the first part alone merges nothing.
      - LVS
    * - ``standardc_boundary``
      - the rule book keeps the ``min_sc`` device values (0.36 um nfets,
@@ -282,3 +339,127 @@ The compactor refuses shapes of one layer and different nets that touch in its
 input, but does not look for them again between passes. The passes keep them
 apart by construction, and a bug that lets them merge is left to LVS, which is
 what the ``poly_merge`` fault shows.
+
+Own rule check
+--------------
+
+``signoff`` judges a drawing against the kit's minimum rules only, so a
+relaxed drawing that fell back to a minimum value would still pass it.
+``chmig check-rules`` measures a written GDS against the table it was drawn
+for and fails on any shortfall::
+
+    chmig check-rules build/gds/buf__relaxed.gds --table build/rules/relaxed.json \
+        --ports build/gds/buf__relaxed.json
+
+``make check-rules`` runs it on every source slice against ``min_sc`` and on
+every retargeted slice against the table named by its template's
+``rule_set``. The port file is optional and, when given, must name the same
+cell and rule set. The check shares no code with the compactor. It flattens
+the GDS and derives the Magic types that the table is keyed by from the drawn
+layers alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - type
+     - drawn as
+   * - ``ndiff``, ``pdiff``
+     - diff under nsdm or psdm, off poly and licon
+   * - ``scnfet``, ``scpfet``
+     - poly over diff under nsdm or psdm, inside ``areaid.standardc``
+   * - ``nfet``, ``pfet``
+     - the same outside ``areaid.standardc``
+   * - ``nsd``, ``psd``
+     - tap under nsdm or psdm
+   * - ``ndc``, ``pdc``, ``nsc``, ``psc``, ``pc``
+     - licon, by the diff, tap or poly it lands on
+   * - ``poly``, ``li``, ``mcon``, ``m1``, ``via1``, ``m2``, ``via2``,
+       ``m3``, ``nwell``
+     - the layer
+
+A layer list of a rule stands for the union of the derived types it names.
+Among metal types a via counts as its cut grown by the table's via border, as
+a Magic via tile does, and alone it counts as its cut. A licon on no diff, tap
+or poly or on two of them, diffusion under no implant or under both, and a
+shape on a layer that no type comes from stop the check. Labels and pin shapes
+are ignored. Every gate must be of the table's transistor types, so a relaxed
+drawing that kept the standard-cell marker fails instead of being judged by the
+standard-cell values.
+
+Distances are measured with klayout.db region checks in the square metric,
+which is how Magic measures a corner, so a diagonal gap counts as the larger of
+its two sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - measured
+   * - width
+     - ``width_check`` on the union; a cut (licon.1, mcon.1, via.1a, via2.1a)
+       must be a square of exactly its rule, because a larger cut fails the
+       kit's deck
+   * - spacing
+     - ``space_check`` within one list and ``separation_check`` between two;
+       under ``touching_illegal`` a touch or overlap fails too, and under
+       ``corner_ok`` shapes that meet only at a gate corner pass (poly.4)
+   * - enclosure
+     - ``enclosing_check`` for rules all round and for the via borders
+       (via.4a, met2.4, via2.4); a directional rule takes the better of the
+       two pairs of opposite sides, each side measured across the whole cut
+   * - extension
+     - depth beyond a shared edge: diff past a gate (poly.7), poly past a gate
+       (poly.8), a gate from its poly edge (diff/tap.2) and from a butting tap
+       to the next gate (poly.6)
+   * - contact to gate
+     - licon.11, a spacing from ``ndc`` and ``pdc`` to the gates
+   * - area
+     - every merged island (li.6, met1.6, met2.6, met3.6, nsd.10b, psd.10b)
+
+A via rule in tile form (``via.5a - via.4a``) is checked through the mask value
+that the rule reader converted it into. The implant and NPC grows are not rules
+of the table and are left to ``signoff``, and so is abutment, which the
+abutment array judges.
+
+The rules that are not checked are listed in ``rules/unchecked.toml`` in
+groups with their reasons:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rules
+     - reason
+   * - dnwell, nwell.7, photo
+     - deep n-well and photodiode are never drawn
+   * - the medium-voltage keys of diff/tap, poly, licon, hvntm, lvtn.10 and
+       var.4
+     - they need HVI
+   * - poly.8, licon.11 and diff/tap.2 of the SRAM and SONOS devices
+     - these devices exist only in the core area
+   * - li.c2
+     - its 0.14 um lies below li.3 wherever a contact lies inside its li
+   * - licon.1, .5a and .5c of the diode contacts
+     - they need the diode marker
+   * - poly.2 of the precision resistors, poly.3, P+ poly.1a, poly.9, rpm,
+       licon.1b, licon.1c, li.7
+     - resistors need their markers
+   * - var, licon.10, hvtp.4, lvtn.3a, lvtn.3b, lvtn.9, poly.1b
+     - they need LVTN or HVTP
+   * - capm, cap2m, via3, via4, met4, met5, rdl
+     - never drawn, because the power-clock track is met2 or met3
+
+None of these layers can reach the check unnoticed, because a shape on any of
+them stops it. A rule of the table that is neither checked nor listed stops
+the run, and so does a listed name or key that the table lacks.
+
+Each shortfall is printed on a line of its own with the rule name, what was
+measured, the place (the centre of the offending edge pair or shape), the
+measured and the required value, for example::
+
+    poly.2 (spacing of poly) at (0.680, 1.490) um: 0.150 um, required 0.210 um
+
+Shortfalls are ordered by their share of the required value, worst first,
+after any gate of the wrong type. The rules not checked follow, one line for
+each reason. The command exits with 0 when the drawing meets its table, 1 on a
+shortfall and 2 when it cannot judge the drawing (a missing or garbled GDS,
+table or list, a layer it does not read, a rule it does not account for).

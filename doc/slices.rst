@@ -102,7 +102,9 @@ refused too.
    * - ``power_clock.offset_um``
      - the track at least half of met2.2 (or met3.2) inside the left edge, and
        the slice widened to hold it on the right
-     - nearer the edge, or too near for the slice's latch source to sit under it
+     - nearer the edge, or too near for the slice's latch source to sit under it.
+       ``chmig retarget`` refuses a track that does not lie inside the source
+       slice with half of met2.2 (or met3.2) to each edge
    * - ``rails.layer``, ``rails.vss``, ``rails.vdd``
      - ``met1``, ``bottom``, ``top``
      - any other value
@@ -245,7 +247,28 @@ or mirrored in x, in a de Bruijn order over the pairs (slice, mirror), so every
 ordered pair of slices meets in every combination of mirrors. Each stack of the
 template follows twice plain and once mirrored, so two mixed stacks sit side by
 side in both ways. With buf and pfal_and2 the array has 20 columns and 80
-slices (76.36 um by 18.40 um in ``make stacks`` on the commit that set this
+slices (76.36 um by 18.40 um in ``make stacks`` on commit 44c8672, which set this
 size). Signal ports carry the column and the bit
 (``c3_A_N2``), and PC, VDD and VSS are joined ports labelled on every piece.
 Its LEF is built for sign-off in ``build/lef/arrays/`` and is not committed.
+
+Columns in a block
+------------------
+
+A block places its slices in columns of stacked bits. Two columns either abut,
+so that their n-wells join, or stand at least nwell.2a apart (1.27 um under
+``min_sc``, 1.295 um under ``relaxed``), because the n-well of every slice runs
+to both of its side edges. On the 0.46 um width grid the least such gap is
+three met2 tracks (1.38 um).
+
+The li1 input pins of the source slices are one mcon tall, and their centres
+lie off the router's tracks. TritonRoute warns DRT-0419 on each of these pins
+and still finds an access point for every one.
+
+OpenROAD (global and detailed routing, 2 threads) routed 2-bit and 4-bit
+pipelines of the source slices, of the relaxed slices and of ``mixed__source``.
+Every pin was reached, and no violation was left after detailed routing.
+Magic's full DRC of the merged layout found no error, except where two columns
+stood 0.46 um apart, which failed nwell.2a. These routing runs were made on
+commit 0732aa3 for a review of the slices and are not kept, and no target of
+the flow repeats them.

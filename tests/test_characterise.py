@@ -475,6 +475,59 @@ def test_boundary_needs_two_offsets(results):
         constraints.boundary(results, "setup")
 
 
+def pwl_edges(points, vdd):
+    """Start, half-rail time and end of each change of a pwl source, in ns."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1:
+            (middle,) = half_rail([t0, t1], [v0, v1], v1 > v0, vdd)
+            found.append((t0 / NS, middle / NS, t1 / NS, "rise" if v1 > v0 else "fall"))
+    return found
+
+
+def same_edges(found, expected):
+    senses = [edge[3] for edge in found] == [edge[3] for edge in expected]
+    return senses and flat(edge[:3] for edge in found) == pytest.approx(flat(edge[:3] for edge in expected), abs=1e-6)
+
+
+# a buf flip from A=0 to A=1 with a 10 ns step and a 1.2 ns PC ramp: vector 5 raises PC from
+# 50 + 0.6 ns to 50 + 1.8 ns, and every fast edge spans 1/24 ns either side of its vector time
+HALF = 1 / 24
+PC_EDGES = [(10 - HALF, 10, 10 + HALF, "rise"), (30 - HALF, 30, 30 + HALF, "fall"), (50.6, 51.2, 51.8, "rise"),
+            (70 - HALF, 70, 70 + HALF, "fall")]
+A_N_EDGES = [(20 - HALF, 20, 20 + HALF, "fall")]
+
+
+@pytest.mark.parametrize("kind, offset, a_edges", [
+    # the data rise is moved to 51.2 - 2 ns and falls with the inputs at vector 6
+    ("setup", -2 * NS, [(49.2 - HALF, 49.2, 49.2 + HALF, "rise"), (60 - HALF, 60, 60 + HALF, "fall")]),
+    # the data rises at vector 4 and its fall is moved to 51.2 + 3 ns
+    ("hold", 3 * NS, [(40 - HALF, 40, 40 + HALF, "rise"), (54.2 - HALF, 54.2, 54.2 + HALF, "fall")]),
+])
+def test_constraint_sources_place_the_edges(kind, offset, a_edges):
+    made = constraints.constraint_sources(slice_logic("buf__source"), LOW, HIGH, "A", offset, kind, STEP, VDD,
+                                          1.2 * NS)
+    assert made is not None
+    sources, clock = made
+    assert clock == pytest.approx(51.2 * NS, abs=FS)
+    assert same_edges(pwl_edges(sources["PC"], VDD), PC_EDGES)
+    assert same_edges(pwl_edges(sources["A"], VDD), a_edges)
+    assert same_edges(pwl_edges(sources["A_N"], VDD), A_N_EDGES)
+
+
+# with the clock at 51.2 ns, setup takes the middle of the moved rise within (35 + 1/12, 60) ns and
+# hold the middle of the moved fall within (40 + 1/6, 65 + 1/12) ns, that is offsets within
+# (-16.1167, 8.8) ns and (-11.0333, 13.8833) ns
+@pytest.mark.parametrize("kind, offset, made", [
+    ("setup", -16.116, True), ("setup", -16.118, False), ("setup", 8.799, True), ("setup", 8.801, False),
+    ("hold", -11.033, True), ("hold", -11.034, False), ("hold", 13.883, True), ("hold", 13.884, False),
+])
+def test_constraint_sources_refuse_an_edge_outside_its_window(kind, offset, made):
+    found = constraints.constraint_sources(slice_logic("buf__source"), LOW, HIGH, "A", offset * NS, kind, STEP, VDD,
+                                           1.2 * NS)
+    assert (found is not None) is made
+
+
 def levels(y, y_n):
     return {"v:Y": Waveform("Y", [0.0, 10 * NS], [y, y]), "v:Y_N": Waveform("Y_N", [0.0, 10 * NS], [y_n, y_n])}
 
@@ -743,6 +796,29 @@ def test_write_verilog_refuses_garbled_results(tmp_path):
 
 # figures that the sign-off does not simulate
 
+def simulated(folder, index):
+    """Columns of one run as ngspice wrote them, named by the deck's wrdata line."""
+    deck = (folder / "bench.sp").read_text()
+    named = re.search(rf"^wrdata run{index}\.txt (.+)$", deck, re.MULTILINE)
+    assert named, f"no wrdata line for run {index}"
+    signals = named.group(1).split()
+    rows = [[float(field) for field in line.split()]
+            for line in (folder / f"run{index}.txt").read_text().splitlines() if line.strip()]
+    assert len(rows) > 1 and all(len(row) == len(signals) + 1 for row in rows), f"run {index}: garbled data"
+    times = [row[0] for row in rows]
+    return {signal: (times, [row[column] for row in rows]) for column, signal in enumerate(signals, 1)}
+
+
+def half_rail(times, values, rising, vdd):
+    """Every time that a sampled waveform passes half the rail in one sense."""
+    level = vdd / 2
+    found = []
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
 @pytest.fixture(scope="module")
 def buf_at_tt(extracted, tmp_path_factory):
     cell = "buf__source"
@@ -780,26 +856,31 @@ def test_constraint_works_at_its_value_and_not_30_percent_short(kind, buf_at_tt,
              for index in runs]
     assert works == [True, False], f"{kind} {value * 1e12:.1f} ps"
 
-
-def widest_safe_ramp(netlist, logic, folder):
-    """The corner with the longest safe quarter in the built results, else ss computed here."""
-    path = ROOT / "build" / "char" / "pfal_and2__source" / "safe_ramp.json"
-    if path.is_file():
-        entries = json.loads(path.read_text())["safe_ramp"]
-    else:
-        settings = run.grid(GRID)
-        conditions = [item for item in settings["conditions"] if item["name"] == "ss"]
-        entries = run.safe_ramp("pfal_and2__source", logic, netlist, conditions, settings["quarters"],
-                                settings["loads"][-1], folder)
-    undecided = [entry["corner"] for entry in entries if entry["quarter"] is None]
-    assert entries and not undecided, f"no safe ramp at {undecided}"
-    return max(entries, key=lambda entry: entry["quarter"])
+    # the edges are ideal pwl sources with their corners on simulator breakpoints, so the crossings
+    # come out to the femtosecond digits that wrdata prints; 2 ps is a sixth of the search's last
+    # bracket and far below half the PC ramp (400 ps), the size of a wrong reference point
+    gaps = []
+    for index in runs:
+        saved = simulated(tmp_path, index)
+        (clock,) = half_rail(*saved["v(pc)"], True, corner.vdd)
+        (data,) = half_rail(*saved["v(a)"], kind == "setup", corner.vdd)
+        # setup is the time from the data rise to the clock, hold from the clock to the data fall
+        gaps.append(clock - data if kind == "setup" else data - clock)
+    assert gaps == pytest.approx([value, value - 0.3 * abs(value)], abs=2 * PS)
 
 
 def test_safe_ramp_works_and_half_of_it_fails(extracted, tmp_path):
     logic = slice_logic("pfal_and2__source")
     netlist = extracted / "pfal_and2__source.spice"
-    entry = widest_safe_ramp(netlist, logic, tmp_path / "search")
+
+    # the ss search alone on the characteriser's own grid, since ss sets the first slew of its Liberty
+    settings = run.grid(GRID)
+    conditions = [item for item in settings["conditions"] if item["name"] == "ss"]
+    assert len(conditions) == 1
+    (entry,) = run.safe_ramp("pfal_and2__source", logic, netlist, conditions, settings["quarters"],
+                             settings["loads"][-1], tmp_path / "search")
+    assert entry["quarter"] is not None, "no safe ramp at ss"
+
     condition = {"name": entry["corner"], "process": entry["process"], "vdd": entry["vdd"], "temp": entry["temp"]}
     quarter = entry["quarter"]
     found = run.safe_ramp("pfal_and2__source", logic, netlist, [condition], [quarter / 2, quarter], entry["load"],

@@ -1,3 +1,4 @@
+import itertools
 import random
 from collections import Counter
 
@@ -289,7 +290,7 @@ def test_trial_after_a_breaking_edge_solves_again():
     assert not graph.feasible_with("a.hi", "edge", 265)
 
 
-# spread
+# least displacement
 
 
 def row(pitch, widths=(140, 200, 170)):
@@ -305,50 +306,70 @@ def row(pitch, widths=(140, 200, 170)):
     return graph
 
 
-@pytest.mark.parametrize("pitch", [1070, 1075, 1170, 1333 - 3, 2000])
-def test_spread_shares_slack_on_a_row(pitch):
+def drawn(graph):
+    return {name: graph.positions()[name] for name in graph.variables}
+
+
+@pytest.mark.parametrize("pitch", [1070, 1075, 1170, 2000])
+def test_nearest_keeps_a_row_that_fits(pitch):
+    # the row drawn at its least positions already meets any pitch it fits
     graph = row(pitch)
-    least = graph.solve()
-    greatest = graph.greatest()
-    spread = graph.spread()
-    assert meets_every_link(graph, spread)
-    assert all(value % 5 == 0 for value in spread.values())
-    assert all(least[name] <= spread[name] <= greatest[name] for name in spread)
-    gaps = [spread["b0.lo"], spread["b1.lo"] - spread["b0.hi"], spread["b2.lo"] - spread["b1.hi"], pitch - spread["b2.hi"]]
-    assert max(gaps) - min(gaps) <= 5
-    assert sum(gaps) == pitch - 510
-    assert [spread[f"b{n}.hi"] - spread[f"b{n}.lo"] for n in range(3)] == [140, 200, 170]
+    at_least = {name: value for name, value in row(None).solve().items() if name != "edge"}
+    placed = graph.nearest(at_least)
+    assert {name: placed[name] for name in at_least} == at_least
+    assert placed["edge"] == pitch
 
 
-def test_spread_without_boundary_keeps_least():
-    graph = row(None)
-    assert graph.greatest()["edge"] is None
-    assert graph.spread() == graph.solve()
+def test_nearest_shrinks_a_row_by_the_least_moves():
+    # drawn for 1200 nm and fixed at 1070: b2 gives up its 130 nm of room and nothing else moves
+    targets = {"b0.lo": 140, "b0.hi": 280, "b1.lo": 420, "b1.hi": 620, "b2.lo": 890, "b2.hi": 1060}
+    placed = row(1070).nearest(targets)
+    assert meets_every_link(row(1070), placed)
+    assert {name: placed[name] for name in targets} == {**targets, "b2.lo": 760, "b2.hi": 930}
 
 
-def test_spread_refuses_infeasible_row():
+def test_nearest_refuses_infeasible_row():
     with pytest.raises(InfeasibleError):
-        row(1065).spread()
+        row(1065).nearest({"b0.lo": 140})
 
 
-def test_spread_meets_every_constraint_on_random_systems():
-    rng = random.Random(131)
+def brute_force(graph, names, targets, top):
+    """Least cost and least optimum over every grid point from 0 to top, for a few variables."""
+    best = None
+    for values in itertools.product(range(0, top + 5, 5), repeat=len(names)):
+        where = dict(zip(names, values))
+        if not meets_every_link(graph, where):
+            continue
+        cost = sum(abs(where[name] - targets[name]) for name in names)
+        if best is None or cost < best[0] or (cost == best[0] and values < best[1]):
+            best = (cost, values)
+    return best
+
+
+def test_nearest_is_the_least_optimum_on_random_systems():
+    rng = random.Random(132)
     checked = 0
     for case in range(300):
-        graph, names = random_system(rng)
-        boundary = names[-1]
-        graph.fix(boundary, 5 * rng.randint(20, 60), "pitch")
+        graph = ConstraintGraph()
+        names = [f"v{number}" for number in range(rng.randint(2, 3))]
+        for name in names:
+            graph.add_variable(name)
+            graph.add_upper(ORIGIN, name, 60, "pitch")
+        for _ in range(rng.randint(1, 5)):
+            source, target = rng.sample([ORIGIN] + names, 2)
+            graph.add_constraint(source, target, 5 * rng.randint(-12, 12), rng.choice(RULES))
         try:
-            least = graph.solve()
+            graph.solve()
         except InfeasibleError:
             continue
-        greatest = graph.greatest()
-        spread = graph.spread()
-        assert meets_every_link(graph, spread), case
-        assert all(value % 5 == 0 for value in spread.values())
-        for name in names:
-            assert least[name] <= spread[name], case
-            assert greatest[name] is None or spread[name] <= greatest[name], case
+        targets = {name: 5 * rng.randint(0, 12) for name in names}
+        order = list(targets.items())
+        rng.shuffle(order)
+        placed = graph.nearest(dict(order))
+        assert meets_every_link(graph, placed), case
+        cost, least = brute_force(graph, names, targets, 60)
+        assert sum(abs(placed[name] - targets[name]) for name in names) == cost, case
+        assert tuple(placed[name] for name in names) == least, case
         checked += 1
     assert checked >= 100
 

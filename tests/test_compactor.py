@@ -71,14 +71,14 @@ def raised(table, name, first, second, value):
 
 @pytest.mark.parametrize("name", TABLES)
 @pytest.mark.parametrize("extra", [300, 0, -GRID])
-def test_li_pair_closes_to_li_spacing(tables, frame, name, extra):
+def test_li_pair_keeps_its_gap_or_opens_to_li_spacing(tables, frame, name, extra):
     table = tables[name]
     spacing = table.rule("li.3", "li", "li")
     shapes = [Shape(0, "li", "A", [400, 1000, 700, 1400]),
               Shape(1, "li", "B", [700 + spacing + extra, 1000, 1000 + spacing + extra, 1400])]
     result = compact(shapes, table, frame, [0, 0, 4 * frame.width_grid, frame.pitch])
     left, right = result.shapes
-    assert right.box[0] - left.box[2] == spacing
+    assert right.box[0] - left.box[2] == spacing + max(extra, 0)
     assert result.width % frame.width_grid == 0
 
 
@@ -160,7 +160,8 @@ def test_pc_to_pdiff_either_rule_can_be_the_larger(tables, name, larger, smaller
 
 
 def pc_beside_pdiff(pdiff_first):
-    pdiff_x, pc_x = (400, 1400) if pdiff_first else (1700, 600)
+    # drawn 100 nm apart, short of both rules, so that the pair opens to the larger one
+    pdiff_x, pc_x = (400, 1000) if pdiff_first else (870, 600)
     return [Shape(0, "pdiff", "Y", [pdiff_x, 1000, pdiff_x + 500, 1600], island=0),
             Shape(1, "poly", "A", [pc_x - 80, 1150, pc_x + 250, 1450]),
             Shape(2, "pc", "A", [pc_x, 1200, pc_x + 170, 1370]),
@@ -171,7 +172,7 @@ def pc_beside_pdiff(pdiff_first):
 @pytest.mark.parametrize("name", TABLES)
 @pytest.mark.parametrize("larger, smaller", [("licon.14", "licon.9 + psdm.5a"), ("licon.9 + psdm.5a", "licon.14")])
 @pytest.mark.parametrize("pdiff_first", [True, False], ids=["pdiff left", "pdiff right"])
-def test_pc_and_pdiff_close_to_the_larger_rule(tables, frame, name, larger, smaller, pdiff_first):
+def test_pc_and_pdiff_open_to_the_larger_rule(tables, frame, name, larger, smaller, pdiff_first):
     table = tables[name]
     value = table.rule(smaller, "pc", "pdiff") + 2 * GRID
     target = raised(table, larger, "pc", "pdiff", value)
@@ -183,7 +184,7 @@ def test_pc_and_pdiff_close_to_the_larger_rule(tables, frame, name, larger, smal
 
 @pytest.mark.parametrize("name", TABLES)
 @pytest.mark.parametrize("pdiff_first", [True, False], ids=["pdiff left", "pdiff right"])
-def test_pc_and_pdiff_close_to_the_table_spacing(tables, frame, name, pdiff_first):
+def test_pc_and_pdiff_open_to_the_table_spacing(tables, frame, name, pdiff_first):
     table = tables[name]
     expected = max(table.rule("licon.14", "pc", "pdiff"), table.rule("licon.9 + psdm.5a", "pc", "pdiff"))
     result = compact(pc_beside_pdiff(pdiff_first), table, frame, [0, 0, 2760, frame.pitch])
@@ -366,9 +367,9 @@ def test_nfet_sizes_by_table(tables, frame):
 # enclosure axis
 
 def contact_in_diffusion(table):
-    """An ndc whose diffusion leaves more room along x than along y."""
-    wide = table.rule("licon.5c", "ndc", "ndiff") + 4 * GRID
-    narrow = table.rule("licon.5a", "ndc", "ndiff") + 2 * GRID
+    """An ndc whose diffusion leaves more room along x than along y, short of both enclosures."""
+    wide = table.rule("licon.5c", "ndc", "ndiff") - GRID
+    narrow = table.rule("licon.5a", "ndc", "ndiff") - 2 * GRID
     li_end = table.rule("li.5", "ndc", "li")
     x, y = 1000, 1500
     return [Shape(0, "ndiff", "Y", [x - wide, y - narrow, x + 170 + wide, y + 170 + narrow], island=0),
@@ -389,9 +390,9 @@ def test_contact_takes_greater_enclosure_on_its_long_axis(tables, frame, name, t
     result = compact(shapes, table, frame, [0, 0, 2760, frame.pitch])
     diffusion, cut = result.shapes[0], result.shapes[1]
     assert diffusion.box[2] - cut.box[2] == (side if turn else end)
-    assert cut.box[0] - diffusion.box[0] >= (side if turn else end)
-    assert cut.box[1] - diffusion.box[1] >= (end if turn else side)
-    assert diffusion.box[3] - cut.box[3] >= (end if turn else side)
+    assert cut.box[0] - diffusion.box[0] == (side if turn else end)
+    assert cut.box[1] - diffusion.box[1] == (end if turn else side)
+    assert diffusion.box[3] - cut.box[3] == (end if turn else side)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -464,3 +464,46 @@ def test_slices_abutted_keep_the_implant_spacing_at_the_edge(table):
 
     row = region(first["NSDM"]) + region(second["NSDM"]).moved(width, 0)
     assert row.space_check(spacing, False, kdb.Region.Euclidian).is_empty()
+
+
+# drawn layers kept where they still hold
+
+BANDS = {"NSDM": [(0, 0, 8000, 2000)], "PSDM": [(0, 4000, 8000, 6000)], "NPC": [(0, 2500, 8000, 3500)]}
+
+
+def with_drawn(table, drawn, **layers):
+    shapes = {key: [] for key in SOURCES}
+    shapes.update(layers)
+    return derive_layers(shapes, BOUNDARY, table, drawn)
+
+
+def test_drawn_bands_that_still_hold_are_kept(table):
+    found = with_drawn(table, BANDS, ndiff=[(1000, 500, 2000, 1500)], pdiff=[(1000, 4500, 2000, 5500)],
+                       poly_contacts=[(3000, 2900, 3170, 3070)])
+    assert {name: found[name] for name in BANDS} == BANDS
+
+
+@pytest.mark.parametrize("moved, layer", [({"ndiff": [(1000, 1000, 2000, 1880)]}, "NSDM"),
+                                          ({"pdiff": [(1000, 4120, 2000, 5500)]}, "PSDM"),
+                                          ({"poly_contacts": [(3000, 3240, 3170, 3410)]}, "NPC")])
+def test_drawn_layer_short_of_its_grow_is_derived_again(table, moved, layer):
+    # each shape ends 5 nm inside the grow of its drawn band, so the band is derived again
+    layers = {"ndiff": [(1000, 500, 2000, 1500)], "pdiff": [(1000, 4500, 2000, 5500)],
+              "poly_contacts": [(3000, 2900, 3170, 3070)]}
+    layers.update(moved)
+    for key, boxes in moved.items():
+        left, bottom, right, top = boxes[0]
+        shift = grow(table, layer) - 5
+        edge = {"NSDM": 2000 - shift, "PSDM": 4000 + shift, "NPC": 3500 - shift}[layer]
+        boxes[0] = (left, bottom, right, edge) if layer != "PSDM" else (left, edge, right, top)
+    found = with_drawn(table, BANDS, **layers)
+    # the implants are kept or derived as a pair, NPC on its own
+    derived = {"NPC"} if layer == "NPC" else {"NSDM", "PSDM"}
+    assert {name for name in BANDS if found[name] != BANDS[name]} == derived
+
+
+@pytest.mark.parametrize("drawn", [{"NSDM": [(0, 0, 10, 10)], "OTHER": []}, {"NPC": [(0, 0, 3, 10)]},
+                                   {"NPC": "box"}])
+def test_garbled_drawn_layers_are_refused(table, drawn):
+    with pytest.raises(DeriveError):
+        with_drawn(table, drawn, ndiff=[(1000, 500, 2000, 1500)])

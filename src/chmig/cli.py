@@ -11,6 +11,7 @@ COMMANDS = {
     "retarget": ("chmig.compact.retarget", "move a slice to another template's rules and pitch"),
     "min-pitch": ("chmig.compact.pitch", "least pitch of every source slice under each rule table"),
     "pins": ("chmig.checks.pins", "find a via1 landing on the met2 grid for every signal pin"),
+    "check-rules": ("chmig.checks.rules", "measure a slice against its own rule table"),
     "characterise": ("chmig.characterise.run", "measure a slice's safe ramp, or its arcs and constraints at a corner"),
     "liberty": ("chmig.characterise.liberty", "write one corner's Liberty library from the characterisation"),
     "verilog": ("chmig.characterise.verilog", "write a slice's Verilog model from the characterisation"),
@@ -27,7 +28,10 @@ def usage():
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    if not argv or argv[0] in ("-h", "--help", "help"):
+    if not argv:
+        print(usage(), file=sys.stderr)
+        return 2
+    if argv[0] in ("-h", "--help", "help"):
         print(usage())
         return 0
     name = argv.pop(0)

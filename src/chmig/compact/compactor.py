@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from chmig.compact.graph import GRID, ConstraintGraph, InfeasibleError, chain_text
+from chmig.compact.graph import GRID, ConstraintGraph, InfeasibleError, Verdict, chain_text
 from chmig.compact.rulebook import (ACTIVE, CROSS_SPACINGS, CUT_GROUPS, CUTS, DIFFUSION, ENCLOSURES, LAYER_GROUP,
                                     LICON, RuleBook)
 from chmig.compact.sweep import visible_pairs
@@ -17,6 +17,10 @@ KIND_LAYERS = {"ndiff": "DIFF", "pdiff": "DIFF", "nfet": "DIFF", "pfet": "DIFF",
 AXES = {"x": (0, 2, 1, 3), "y": (1, 3, 0, 2)}
 LOW, HIGH = "lo", "hi"
 EDGE_LOW, EDGE_HIGH = "edge lo", "edge hi"
+
+# width grid steps a slice may grow by to land its pins, and met2 tracks tried for them in all
+WIDTH_STEPS = 2
+PIN_TRIALS = 200
 
 
 class CompactError(Exception):
@@ -143,6 +147,7 @@ class Compactor:
         self.gates = [shape for shape in shapes if shape.device]
         self.size_devices()
         self.choose_enclosures()
+        self.sides_of_power_clock()
         self.add_access()
 
     def check_shapes(self):
@@ -216,13 +221,32 @@ class Compactor:
         rank = {"diff/tap.2": 0, "poly.1a": 1, "licon.11": 2}
         self.changes.sort(key=lambda change: (rank.get(change.rule, 3), order.get(change.device, 0)))
 
+    def sides_of_power_clock(self):
+        """The side of the power-clock track on which each li and met1 shape of a signal pin's net lies,
+        for those drawn clear of it, so that no pin wire is stretched under the track."""
+        self.pc_sides = {}
+        tracks = [shape for shape in self.shapes if shape.role == "power clock"]
+        if len(tracks) != 1:
+            return
+        track = tracks[0]
+        nets = {shape.net for shape in self.shapes if shape.role == "pin"}
+        for shape in self.shapes:
+            if shape.kind not in ("li", "m1") or shape.net not in nets:
+                continue
+            if shape.box[2] <= track.box[0]:
+                self.pc_sides[shape.number] = (shape, track, LOW)
+            elif shape.box[0] >= track.box[2]:
+                self.pc_sides[shape.number] = (shape, track, HIGH)
+
     # pin access
 
     def add_access(self):
         """A met1 landing pad on each signal pin, held clear of other met1 but never drawn.
 
         The pad holds a via1 or an mcon with its met1 enclosures, long side across the met2
-        track, and is centred on the pin's cut; its x is put on a met2 track after the x solve.
+        track. It starts where the drawing already offers a landing on a met2 track, so that a
+        drawing which meets its rules keeps its pins where they are; else it is centred on the
+        pin, and its x is put on a met2 track after the x solve.
         """
         via_every, via_axis = self.rules.enclosure("via1", "m1")
         mcon_every, mcon_axis = self.rules.enclosure("mcon", "m1")
@@ -231,14 +255,80 @@ class Compactor:
                          "y": max(via // 2 + via_axis.value, mcon // 2 + mcon_axis.value)}
         self.access = {}
         for pin in [shape for shape in self.shapes if shape.role == "pin"]:
-            cut = via if pin.kind == "m1" else mcon
-            x = (pin.box[0] + pin.box[2]) // 2 // GRID * GRID
-            y = (pin.box[1] + pin.box[3]) // 2 // GRID * GRID
-            box = [x - self.pad_half["x"], y - self.pad_half["y"], x + self.pad_half["x"], y + self.pad_half["y"]]
+            cut_half = (via if pin.kind == "m1" else mcon) // 2
+            holder, box = self.landing(pin, cut_half)
             pad = Shape(len(self.shapes), "m1", pin.net, box, role="access")
             self.shapes.append(pad)
             self.by_kind["m1"].append(pad)
-            self.access[pad.number] = (pin, cut // 2)
+            self.access[pad.number] = (holder, cut_half)
+
+    def power_clock_reach(self):
+        """Least distance from a met2 power-clock track's centre to a met2 track that a via1 pad may
+        use, so that no pin lands on PC; -1 where the track is on met3."""
+        if self.frame.pc_layer.lower() != "met2":
+            return -1
+        return (self.frame.pc_width // 2 + self.rules.spacing("m2").value
+                + self.rules.cut("via1").value // 2 + self.rules.enclosure("via1", "m2")[0].value)
+
+    def landing(self, pin, cut_half):
+        """The rectangle of the pin's piece and the pad box of the landing nearest the pin's centre that
+        the drawing holds as it is, on a met2 track; the pin and a pad on its centre when there is none."""
+        frame = self.frame
+        spacing = self.rules.spacing("m1").value
+        margin = self.rules.margin("m1").value
+        left, _, right, _ = self.boundary
+        blocked = self.power_clock_reach()
+
+        # the pin's piece: rectangles of its layer and net joined to it by touching
+        piece = [pin]
+        others = [shape for shape in self.by_kind[pin.kind] if shape.net == pin.net and shape is not pin]
+        grown = True
+        while grown:
+            grown = False
+            for shape in list(others):
+                if any(touches(shape, member) for member in piece):
+                    piece.append(shape)
+                    others.remove(shape)
+                    grown = True
+        obstacles = [shape for shape in self.by_kind["m1"]]
+        centre_x = (pin.box[0] + pin.box[2]) // 2
+        centre_y = (pin.box[1] + pin.box[3]) // 2
+
+        # the pad laid across the track first, then along it, as chmig pins tries both
+        candidates = []
+        halves = ((self.pad_half["x"], self.pad_half["y"]), (self.pad_half["y"], self.pad_half["x"]))
+        for turn, (half_x, half_y) in enumerate(halves):
+            for holder in piece:
+                x_low, y_low, x_high, y_high = holder.box
+                first = -(-(x_low + cut_half - frame.met2_offset) // frame.met2_pitch)
+                for track in range(frame.met2_offset + first * frame.met2_pitch, x_high - cut_half + 1,
+                                   frame.met2_pitch):
+                    if abs(track - frame.pc_x) < blocked:
+                        continue
+                    if track - half_x < left + margin or track + half_x > right - margin:
+                        continue
+                    low = snap_up(y_low + cut_half)
+                    for y in range(low, y_high - cut_half + 1, GRID):
+                        distance = abs(track - centre_x) + abs(y - centre_y)
+                        candidates.append((turn, distance, track, y, holder.number, holder, half_x, half_y))
+        candidates.sort(key=lambda candidate: candidate[:5])
+        for _, _, track, y, _, holder, half_x, half_y in candidates:
+            box = [track - half_x, y - half_y, track + half_x, y + half_y]
+            pad = Shape(-1, "m1", pin.net, box)
+            clear = True
+            for other in obstacles:
+                if other.net == pin.net and touches(other, pad):
+                    continue
+                if max(gap(other.span("x"), pad.span("x")), gap(other.span("y"), pad.span("y"))) < spacing:
+                    clear = False
+                    break
+            if clear:
+                return holder, box
+
+        x = centre_x // GRID * GRID
+        y = centre_y // GRID * GRID
+        half_x, half_y = self.pad_half["x"], self.pad_half["y"]
+        return pin, [x - half_x, y - half_y, x + half_x, y + half_y]
 
     # enclosures, each kept by one rectangle of the enclosing layer
 
@@ -318,7 +408,7 @@ class Compactor:
             elif shape.role == "rail" and axis == "y":
                 graph.add_fixed(lo(shape), hi(shape), frame.rail_width, "template rail width")
             elif shape.role == "access":
-                half = self.pad_half[axis]
+                half = (high - low) // 2
                 graph.add_fixed(lo(shape), hi(shape), 2 * half, "pin landing pad")
                 pin, cut_half = self.access[shape.number]
                 graph.add_constraint(lo(pin), lo(shape), cut_half - half, "pin holds its cut")
@@ -349,6 +439,14 @@ class Compactor:
                     graph.add_fixed(first, second, margin.value, margin.name)
                 else:
                     graph.add_constraint(first, second, margin.value, margin.name)
+
+        # pin wires stay on their side of the power-clock track
+        if axis == "x":
+            for shape, track, side in self.pc_sides.values():
+                if side == LOW:
+                    graph.add_constraint(hi(shape), lo(track), 0, "pin wire clear of the power-clock track")
+                else:
+                    graph.add_constraint(hi(track), lo(shape), 0, "pin wire clear of the power-clock track")
 
         # source and drain beyond each gate, along its current
         gates = [gate for gate in self.gates if gate.role == axis]
@@ -449,67 +547,128 @@ class Compactor:
 
     # passes
 
+    def nearest(self, graph, axis):
+        low_index, high_index, _, _ = AXES[axis]
+        targets = {}
+        for shape in self.shapes:
+            targets[(shape.number, LOW)] = shape.box[low_index]
+            targets[(shape.number, HIGH)] = shape.box[high_index]
+        return graph.nearest(targets)
+
     def solve_y(self):
-        """Positions within the fixed pitch, spread so that its slack is shared out."""
+        """Positions within the fixed pitch and row, each edge as near its present place as the rules allow."""
         graph = self.build("y")
         try:
             for node, height in (self.row or {}).items():
                 graph.fix(node, height, "template row")
             graph.solve()
-            positions = graph.spread()
+            positions = self.nearest(graph, "y")
         except InfeasibleError as error:
             raise CompactError(f"y axis: {error}", error) from error
         self.graph_sizes.append(("y", graph.graph.number_of_nodes(), graph.graph.number_of_edges()))
         return positions
 
     def solve_x(self):
-        """Least x positions; pins go on met2 tracks first, and the width is then rounded up to its grid."""
-        graph = self.build("x")
+        """x positions nearest the present ones, in the greater of the present width and the least width
+        rounded up to its grid, with each pin landing on a met2 track."""
+        free = self.build("x")
         try:
-            tracks = self.pin_tracks(graph)
-            right = graph.positions()[EDGE_HIGH]
+            least = free.positions()[EDGE_HIGH]
+            right = max(least, self.bound["x"][1])
             right = -(-right // self.frame.width_grid) * self.frame.width_grid
-            graph.fix(EDGE_HIGH, right, "slice width grid")
-            positions = graph.solve()
+
+            # where the pads find no tracks together, the slice grows by a step of its width grid
+            for step in range(WIDTH_STEPS + 1):
+                graph = free.copy()
+                graph.fix(EDGE_HIGH, right + step * self.frame.width_grid, "slice width grid")
+                try:
+                    graph = self.pin_tracks(graph, self.nearest(graph, "x"))
+                    break
+                except CompactError as error:
+                    if step == 0:
+                        first = error
+                    if step == WIDTH_STEPS:
+                        raise first from None
+            positions = self.nearest(graph, "x")
         except InfeasibleError as error:
             raise CompactError(f"x axis: {error}", error) from error
         self.graph_sizes.append(("x", graph.graph.number_of_nodes(), graph.graph.number_of_edges()))
         return positions
 
-    def pin_tracks(self, graph):
-        """The met2 track of each pin's landing pad: the first one that the pad can reach.
+    def pin_tracks(self, graph, placed):
+        """The graph with each pin's landing pad fixed on a met2 track.
 
-        Tracks whose via1 met2 pad would come within met2 spacing of a met2 power-clock track
-        are passed over, because no pin may land on PC.
+        A pad tries its present track first and then the others nearest where placed puts it.
+        The pads are taken in shape order, and a pad that finds no track sends the search back
+        to the pads before it, up to PIN_TRIALS tracks tried in all. Tracks whose via1 met2 pad
+        would come within met2 spacing of a met2 power-clock track are passed over, because no
+        pin may land on PC.
         """
         frame = self.frame
-        half = self.pad_half["x"]
-        blocked = -1
-        if frame.pc_layer.lower() == "met2":
-            border = self.rules.enclosure("via1", "m2")[0].value
-            blocked = (frame.pc_width // 2 + self.rules.spacing("m2").value
-                       + self.rules.cut("via1").value // 2 + border)
-        tracks = {}
-        for shape in self.shapes:
-            if shape.role != "access":
-                continue
-            low = graph.positions()[(shape.number, LOW)]
-            track = frame.met2_offset + max(0, -(-(low + half - frame.met2_offset) // frame.met2_pitch)) * frame.met2_pitch
-            verdict = None
-            while True:
-                if abs(track - frame.pc_x) >= blocked:
-                    verdict = graph.add_if_feasible((shape.number, LOW), "edge lo", half - track, "pin on met2 track")
-                    if verdict:
-                        # the upper bound holds the pad; a lower one at the same place fixes it
-                        graph.add_constraint("edge lo", (shape.number, LOW), track - half, "pin on met2 track")
-                        tracks[shape.number] = track
-                        break
-                track += frame.met2_pitch
-                if track > graph.positions()[EDGE_HIGH] + 10 * frame.met2_pitch:
-                    links = verdict.links if verdict is not None else ()
-                    raise CompactError(f"pin {shape.net} reaches no met2 track: {chain_text(links)}",
-                                       InfeasibleError(links) if links else None)
-        return tracks
+        blocked = self.power_clock_reach()
+        right = graph.positions()[EDGE_HIGH]
+        tracks = [track for track in range(frame.met2_offset, right, frame.met2_pitch)
+                  if abs(track - frame.pc_x) >= blocked]
+        pads = [shape for shape in self.shapes if shape.role == "access"]
+        choices = []
+        for pad in pads:
+            present = (pad.box[0] + pad.box[2]) // 2
+            centre = (placed[(pad.number, LOW)] + placed[(pad.number, HIGH)]) // 2
+            choices.append(sorted(tracks, key=lambda track: (abs(track - present) * 2 > frame.met2_pitch,
+                                                             abs(track - centre), track)))
+        def put(graph, pad, track):
+            """Fix the pad on the track if the graph stays solvable; the verdict of the trial."""
+            half = (pad.box[2] - pad.box[0]) // 2
+            low = (pad.number, LOW)
+
+            # each bound alone is tried, which is enough for one variable: its feasible
+            # positions form an interval, and a place that neither bound leaves is inside it
+            if not graph.feasible_with(EDGE_LOW, low, track - half, "pin on met2 track"):
+                return Verdict(False)
+            verdict = graph.add_if_feasible(low, EDGE_LOW, half - track, "pin on met2 track")
+            if verdict:
+                graph.add_constraint(EDGE_LOW, low, track - half, "pin on met2 track")
+            return verdict
+
+        # first fit alone settles most slices, and costs one copy of the graph
+        greedy = graph.copy()
+        if all(any(put(greedy, pad, track) for track in options) for pad, options in zip(pads, choices)):
+            return greedy
+
+        trials = 0
+        stuck = [-1, ()]
+
+        def place(graph, index):
+            nonlocal trials
+            if index == len(pads):
+                return graph
+            for track in choices[index]:
+                if trials == PIN_TRIALS:
+                    return None
+                trials += 1
+                trial = graph.copy()
+                verdict = put(trial, pads[index], track)
+                if not verdict:
+                    if index >= stuck[0] and verdict.links:
+                        stuck[:] = [index, verdict.links]
+                    continue
+                done = place(trial, index + 1)
+                if done is not None:
+                    return done
+            if index > stuck[0]:
+                stuck[:] = [index, ()]
+            return None
+
+        found = place(graph, 0)
+        if found is None:
+            index, links = stuck
+            others = ", ".join(pad.net for pad in pads[:index])
+            raise CompactError(f"pin {pads[index].net} reaches no met2 track within the slice width of "
+                               f"{right / 1000:.3f} um" + (f" beside the pads of {others}" if others else "")
+                               + (f" after {trials} tracks tried" if trials == PIN_TRIALS else "")
+                               + (f": {chain_text(links)}" if links else ""),
+                               InfeasibleError(links) if links else None)
+        return found
 
     def apply(self, axis, positions):
         low_index, high_index, _, _ = AXES[axis]

@@ -14,34 +14,58 @@ class DeriveError(ValueError):
     pass
 
 
-def derive_layers(shapes, boundary, table):
+def derive_layers(shapes, boundary, table, drawn=None):
     """NSDM, PSDM, NPC and STDCELL of a slice, derived again from its moved diffusion and contacts.
 
     shapes maps "ndiff", "pdiff", "ntap", "ptap" and "poly_contacts" to lists of
-    (left, bottom, right, top) boxes in nm. Every layer comes back as a sorted list of
-    non-overlapping boxes inside the boundary.
+    (left, bottom, right, top) boxes in nm. drawn may map "NSDM", "PSDM" and "NPC" to the boxes
+    that the source drawing holds; the implants as a pair, and NPC, are kept as drawn wherever
+    they still meet every check below, so a drawing that already meets its rules keeps them.
+    Every layer comes back as a sorted list of non-overlapping boxes inside the boundary.
     """
     frame = read_box(boundary, "boundary")
     sources = read_shapes(shapes, frame)
     rules = read_rules(table)
+    kept = read_drawn(drawn, frame)
 
     n_source = sources["ndiff"] + sources["ntap"]
     p_source = sources["pdiff"] + sources["ptap"]
-    nsdm, psdm = implants(n_source, p_source, frame, rules)
-    npc = sources["poly_contacts"].sized(rules["NPC"][0]) & kdb.Region(frame)
-    npc = settled(npc, kdb.Region(), frame, rules["NPC"])
+    try:
+        nsdm, psdm = kept["NSDM"], kept["PSDM"]
+        checked_implants(nsdm, psdm, n_source, p_source, frame, rules)
+    except DeriveError:
+        nsdm, psdm = implants(n_source, p_source, frame, rules)
+    try:
+        npc = kept["NPC"]
+        checked_npc(npc, sources["poly_contacts"], frame, rules)
+    except DeriveError:
+        npc = sources["poly_contacts"].sized(rules["NPC"][0]) & kdb.Region(frame)
+        npc = settled(npc, kdb.Region(), frame, rules["NPC"])
 
     # checks
-    layers = {"NSDM": nsdm, "PSDM": psdm, "NPC": npc}
-    for name, layer in layers.items():
-        check(name, layer, frame, rules[name])
-    enclosed("NSDM", nsdm, n_source, psdm, rules["NSDM"][0])
-    enclosed("PSDM", psdm, p_source, nsdm, rules["PSDM"][0])
-    enclosed("NPC", npc, sources["poly_contacts"], kdb.Region(), rules["NPC"][0])
+    checked_implants(nsdm, psdm, n_source, p_source, frame, rules)
+    checked_npc(npc, sources["poly_contacts"], frame, rules)
 
+    layers = {"NSDM": nsdm, "PSDM": psdm, "NPC": npc}
     derived = {name: boxes(name, layer) for name, layer in layers.items()}
     derived["STDCELL"] = [corners(frame)] if table.name == STANDARD_CELL_TABLE else []
     return derived
+
+
+def checked_implants(nsdm, psdm, n_source, p_source, frame, rules):
+    if (nsdm + psdm).is_empty() and not (n_source + p_source).is_empty():
+        raise DeriveError("no implant drawn")
+    check("NSDM", nsdm, frame, rules["NSDM"])
+    check("PSDM", psdm, frame, rules["PSDM"])
+    enclosed("NSDM", nsdm, n_source, psdm, rules["NSDM"][0])
+    enclosed("PSDM", psdm, p_source, nsdm, rules["PSDM"][0])
+
+
+def checked_npc(npc, poly_contacts, frame, rules):
+    if npc.is_empty() and not poly_contacts.is_empty():
+        raise DeriveError("no NPC drawn")
+    check("NPC", npc, frame, rules["NPC"])
+    enclosed("NPC", npc, poly_contacts, kdb.Region(), rules["NPC"][0])
 
 
 # inputs
@@ -80,6 +104,21 @@ def read_shapes(shapes, frame):
                 raise DeriveError(f"{key} box {index}: {value!r} lies outside the boundary {corners(frame)}")
             region.insert(box)
         regions[key] = region.merged()
+    return regions
+
+
+def read_drawn(drawn, frame):
+    regions = {name: kdb.Region() for name in LAYERS}
+    if drawn is None:
+        return regions
+    if not isinstance(drawn, dict) or set(drawn) - set(LAYERS):
+        raise DeriveError(f"drawn: expected a dict of box lists for {', '.join(LAYERS)}")
+    for name, values in drawn.items():
+        if not isinstance(values, (list, tuple)):
+            raise DeriveError(f"drawn {name}: expected a list of boxes, got {type(values).__name__}")
+        for index, value in enumerate(values):
+            regions[name].insert(read_box(value, f"drawn {name} box {index}"))
+        regions[name].merge()
     return regions
 
 

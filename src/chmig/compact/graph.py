@@ -210,23 +210,6 @@ def _relax(succ, dist, pred, order):
     return None
 
 
-def _zero_one_hops(start, adjacency, group, count):
-    hops = [None] * count
-    hops[start] = 0
-    queue = deque([start])
-    while queue:
-        node = queue.popleft()
-        for other in adjacency[node]:
-            step = 0 if group[other] == group[node] else 1
-            if hops[other] is None or hops[node] + step < hops[other]:
-                hops[other] = hops[node] + step
-                if step:
-                    queue.append(other)
-                else:
-                    queue.appendleft(other)
-    return hops
-
-
 class ConstraintGraph:
     """Difference constraints v >= u + d on integer nm positions in 5 nm steps.
 
@@ -415,76 +398,63 @@ class ConstraintGraph:
             self._put(source, target, distance, rule)
         return verdict
 
-    def _highest(self, nodes, succ):
-        into = [[] for _ in nodes]
-        for source, edges in enumerate(succ):
-            for target, weight in edges:
-                into[target].append((source, weight))
-        back = [float("-inf")] * len(nodes)
-        back[0] = 0
+    def nearest(self, targets, weights=None):
+        """Feasible positions of least total weighted distance from targets, the least such ones.
 
-        # upper bounds reach a variable from its right, so take the highest ones first
-        least = self._potentials()
-        order = sorted(range(1, len(nodes)), key=lambda number: -least[nodes[number]])
-        cycle = _relax(into, back, [-1] * len(nodes), [0] + order)
-        if cycle:
-            raise self._cycle_error(nodes, cycle[::-1])
-        return [None if value == float("-inf") else -value for value in back]
-
-    def greatest(self):
-        """Greatest positions with ORIGIN at 0, None for a variable nothing bounds above."""
-        self._potentials()
-        nodes, _, succ = self._arrays()
-        return dict(zip(nodes[1:], self._highest(nodes, succ)[1:]))
-
-    def spread(self):
-        """Feasible positions that share the room between the least and greatest ones.
-
-        Variables that nothing bounds above stay as low as the others allow.
+        The least-displacement problem is the dual of a min-cost circulation: every constraint
+        is an uncapacitated arc of cost -d, and every targeted variable is tied to a ground node
+        by a pair of arcs of capacity w and cost -t and t. network_simplex finds the flow, and the
+        positions are read back as longest paths over its residual arcs. Of the many optimal
+        placements that a shrinking pitch can leave, that read-back gives the least one, which
+        does not depend on the solver's node order.
         """
-        least = self._potentials()
-        nodes, _, succ = self._arrays()
-        count = len(nodes)
-        low = [least[node] for node in nodes]
-        high = self._highest(nodes, succ)
+        self._potentials()
+        weights = weights or {}
+        ground = ("ground",)
+        flow_graph = nx.DiGraph()
+        flow_graph.add_nodes_from(self.graph)
+        for source, target, data in self.graph.edges(data=True):
+            flow_graph.add_edge(source, target, weight=-data["weight"])
+        flow_graph.add_edge(ORIGIN, ground, weight=0)
+        flow_graph.add_edge(ground, ORIGIN, weight=0)
+        for node, position in targets.items():
+            if node not in self.graph or node is ORIGIN:
+                raise ConstraintError(f"nearest: unknown variable {node!r}")
+            position = on_grid(position, f"target of {node}")
+            weight = weights.get(node, 1)
+            if isinstance(weight, bool) or not isinstance(weight, Integral) or weight < 0:
+                raise ConstraintError(f"nearest: weight of {node!r} must be a whole number of at least 0")
+            if weight:
+                flow_graph.add_edge(ground, node, weight=-position, capacity=weight)
+                flow_graph.add_edge(node, ground, weight=position, capacity=weight)
+        try:
+            _, flow = nx.network_simplex(flow_graph)
+        except nx.NetworkXUnbounded as error:
+            raise ConstraintError(f"nearest: the constraints hold a positive cycle ({error})") from error
 
-        # edges on a zero-weight cycle hold their ends rigidly together
-        tight = nx.DiGraph()
-        tight.add_nodes_from(range(count))
-        tight.add_edges_from(
-            (source, target)
-            for source, edges in enumerate(succ)
-            for target, weight in edges
-            if low[target] == low[source] + weight
-        )
-        group = [0] * count
-        for number, members in enumerate(nx.strongly_connected_components(tight)):
-            for node in members:
-                group[node] = number
+        # residual arcs as constraints: an arc of cost c from a to b holds x_b >= x_a - c
+        residual = ConstraintGraph()
+        residual.graph.add_nodes_from(flow_graph)
+        edges = {}
 
-        # links counted along the tightest chain from the origin and back to it
-        ahead = [[] for _ in nodes]
-        behind = [[] for _ in nodes]
-        for source, edges in enumerate(succ):
-            for target, weight in edges:
-                if low[target] == low[source] + weight:
-                    ahead[source].append(target)
-                if high[target] is not None and high[source] is not None and high[target] == high[source] + weight:
-                    behind[target].append(source)
-        before = _zero_one_hops(0, ahead, group, count)
-        after = _zero_one_hops(0, behind, group, count)
+        def hold(source, target, distance):
+            if edges.get((source, target), -float("inf")) < distance:
+                edges[source, target] = distance
 
-        # each node takes the share of its slack that the links before it hold on the chain
-        # through it, so every link of the chain grows by the same amount, rounded down
-        target = low[:]
-        for node in range(1, count):
-            if high[node] is None or high[node] == low[node]:
-                continue
-            links = before[node] + after[node]
-            target[node] += GRID * ((high[node] - low[node]) // GRID * before[node] // links)
-
-        # the least solution above the targets never passes the greatest one
-        cycle = _relax(succ, target, [-1] * count, _topological(succ))
-        if cycle or target[0] != 0:
-            raise ConstraintError("spread targets lie outside the feasible region")
-        return {node: value for node, value in zip(nodes, target) if node is not ORIGIN}
+        for source, target, data in flow_graph.edges(data=True):
+            amount = flow[source][target]
+            if amount < data.get("capacity", float("inf")):
+                hold(source, target, -data["weight"])
+            if amount > 0:
+                hold(target, source, data["weight"])
+        for (source, target), distance in edges.items():
+            residual.graph.add_edge(source, target, weight=distance, rule="residual")
+        nodes, _, succ = residual._arrays()
+        dist = [0] * len(nodes)
+        pred = [-1] * len(nodes)
+        if _relax(succ, dist, pred, _topological(succ)):
+            raise ConstraintError("nearest: the flow left a positive residual cycle")
+        position = dict(zip(nodes, dist))
+        if position[ground] != 0:
+            raise ConstraintError("nearest: the ground node moved off the origin")
+        return {node: position[node] for node in self.graph if node is not ORIGIN}

@@ -195,9 +195,9 @@ def probe_point(box, side, piece):
 class Loader:
     def __init__(self, gds_path, port_file_path, layer_map_path):
         self.source = str(gds_path)
+        layout, top = load_layout(gds_path)
         self.port_file = load_port_file(port_file_path)
         self.calma = load_layer_map(layer_map_path)
-        layout, top = load_layout(gds_path)
         if top.name != self.port_file.cell:
             raise ModelError(f"{self.source}: top cell {top.name} differs from cell {self.port_file.cell} "
                              f"in {port_file_path}")

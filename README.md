@@ -3,7 +3,7 @@
 On a fresh machine, from the root of a clone:
 
     make -j4      # rule tables, slice layouts, netlists, LEF, Liberty and Verilog on the default templates
-    make check    # unit tests, pin access, deck cross-check, then signoff run on everything just built
+    make check    # unit tests, pin access, own rule check, deck cross-check, then signoff run on everything just built
 
 The project needs `signoff`, the sign-off command installed on the machine, and a library is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure stands on the pending list (`signoff/pending`) and is not a sign-off.
 
@@ -31,6 +31,7 @@ chmig retargets pitch-matched adiabatic datapath slices on SKY130 (2N-2N2P, PFAL
 | `make lef` | `build/lef/SLICE__TEMPLATE.lef` |
 | `make test` | pytest over `tests/` |
 | `make pins` | `chmig pins` on every slice: a via1 landing on the template's met2 grid for each signal pin |
+| `make check-rules` | `chmig check-rules` on every slice: each width, spacing, enclosure, extension, contact-to-gate distance, cut size and area against the slice's own table |
 | `make models` | `build/extracted/` by `signoff extract`, the characterisation in `build/char/`, `build/lib/chmig__CORNER.lib`, `build/verilog/SLICE__TEMPLATE.v` and `build/reports/characterisation.md` |
 | `make stacks` | `build/gds/STACK__TEMPLATE.gds`, its netlist and LEF, for each stack of the template's `[stacks]` table, and the abutment array `abut__TEMPLATE` |
 | `make signoff` | `signoff run` on `signoff/slices.toml` and `signoff/stacks.toml`, then the pending list |

@@ -10,11 +10,11 @@ Each quarter of the four-phase clock (wait, evaluate, hold, recover) is as long 
 |---|---|---|---|---|
 | tt (tt, 1.8 V, 25 C) | 0.800 | 0.800 | 0.566 | 0.566 |
 | ss (ss, 1.6 V, 100 C) | 1.131 | 1.131 | 0.800 | 0.800 |
-| ss_cold (ss, 1.6 V, -40 C) | 1.600 | 1.131 | 1.131 | 1.131 |
+| ss_cold (ss, 1.6 V, -40 C) | 1.131 | 1.131 | 1.131 | 1.131 |
 | sf_hot (sf, 1.6 V, 100 C) | 1.131 | 1.131 | 0.800 | 0.566 |
 | sf_cold (sf, 1.6 V, -40 C) | 1.600 | 1.600 | 1.131 | 0.800 |
 | fs_hot (fs, 1.6 V, 100 C) | 0.800 | 0.800 | 0.566 | 0.566 |
-| fs_cold (fs, 1.6 V, -40 C) | 0.800 | 0.800 | 0.800 | 0.566 |
+| fs_cold (fs, 1.6 V, -40 C) | 0.800 | 0.800 | 0.566 | 0.566 |
 
 ## Liberty index
 
@@ -37,22 +37,22 @@ Measured on a flip after the other output's residual, with the largest load, by 
 
 | cell | corner | pin | setup | hold |
 |---|---|---|---|---|
-| buf__relaxed | ss | A | -0.179, -0.654, -1.362 | 0.357, 0.596, 0.637 |
-| buf__relaxed | ss | A_N | -0.179, -0.640, -1.340 | 0.345, 0.567, 0.505 |
-| buf__relaxed | tt | A | -0.126, -0.439, -0.769 | 0.239, 0.368, 0.044 |
-| buf__relaxed | tt | A_N | -0.113, -0.439, -0.769 | 0.227, 0.340, -0.066 |
+| buf__relaxed | ss | A | -0.179, -0.640, -1.340 | 0.357, 0.610, 0.681 |
+| buf__relaxed | ss | A_N | -0.179, -0.640, -1.340 | 0.357, 0.610, 0.703 |
+| buf__relaxed | tt | A | -0.126, -0.439, -0.769 | 0.239, 0.382, 0.110 |
+| buf__relaxed | tt | A_N | -0.126, -0.439, -0.769 | 0.239, 0.382, 0.110 |
 | buf__source | ss | A | -0.153, -0.610, -1.296 | 0.357, 0.625, 0.747 |
 | buf__source | ss | A_N | -0.153, -0.625, -1.296 | 0.370, 0.640, 0.791 |
 | buf__source | tt | A | -0.126, -0.453, -0.769 | 0.227, 0.382, 0.110 |
 | buf__source | tt | A_N | -0.126, -0.453, -0.769 | 0.227, 0.396, 0.176 |
-| pfal_and2__relaxed | ss | A | 0.164, 0.481, 1.780 | 0.088, 0.014, 0.198 |
-| pfal_and2__relaxed | ss | A_N | 0.113, 0.382, 1.428 | 0.176, 0.694, 1.208 |
-| pfal_and2__relaxed | ss | B | 0.164, 0.467, 1.780 | 0.088, 0.071, 0.396 |
-| pfal_and2__relaxed | ss | B_N | 0.101, 0.368, 1.472 | 0.315, 0.708, 1.252 |
-| pfal_and2__relaxed | tt | A | 0.137, 0.416, 1.274 | 0.112, 0.319, 0.615 |
-| pfal_and2__relaxed | tt | A_N | 0.112, 0.346, 0.945 | 0.187, 0.346, 0.461 |
-| pfal_and2__relaxed | tt | B | 0.125, 0.402, 1.274 | 0.112, 0.402, 0.615 |
-| pfal_and2__relaxed | tt | B_N | 0.112, 0.346, 0.967 | 0.200, 0.360, 0.483 |
+| pfal_and2__relaxed | ss | A | 0.151, 0.453, 1.780 | 0.088, 0.028, 0.308 |
+| pfal_and2__relaxed | ss | A_N | 0.113, 0.368, 1.428 | 0.164, 0.680, 1.143 |
+| pfal_and2__relaxed | ss | B | 0.151, 0.453, 1.758 | 0.101, 0.113, 1.406 |
+| pfal_and2__relaxed | ss | B_N | 0.101, 0.368, 1.450 | 0.164, 0.694, 1.187 |
+| pfal_and2__relaxed | tt | A | 0.125, 0.416, 1.252 | 0.112, 0.319, 0.615 |
+| pfal_and2__relaxed | tt | A_N | 0.112, 0.332, 0.901 | 0.175, 0.332, 0.439 |
+| pfal_and2__relaxed | tt | B | 0.125, 0.402, 1.252 | 0.125, 0.402, 0.615 |
+| pfal_and2__relaxed | tt | B_N | 0.112, 0.332, 0.923 | 0.187, 0.346, 0.461 |
 | pfal_and2__source | ss | A | 0.164, 0.439, 1.934 | 0.063, -0.085, -0.483 |
 | pfal_and2__source | ss | A_N | 0.113, 0.354, 1.516 | 0.113, 0.212, 1.362 |
 | pfal_and2__source | ss | B | 0.164, 0.439, 1.912 | 0.076, 0.000, -0.132 |
@@ -68,28 +68,28 @@ Charge over swing at every edge of the pin in a flip sequence with the smallest 
 
 | cell | corner | pin | least | greatest | Liberty |
 |---|---|---|---|---|---|
-| buf__relaxed | ss | A | 0.902 | 0.962 | 0.932 |
-| buf__relaxed | ss | A_N | 0.943 | 1.004 | 0.973 |
-| buf__relaxed | ss | PC | 4.057 | 6.542 | 5.152 |
-| buf__relaxed | tt | A | 0.925 | 0.989 | 0.956 |
-| buf__relaxed | tt | A_N | 0.967 | 1.036 | 1.001 |
-| buf__relaxed | tt | PC | 3.975 | 6.441 | 5.060 |
+| buf__relaxed | ss | A | 0.774 | 0.836 | 0.804 |
+| buf__relaxed | ss | A_N | 0.758 | 0.817 | 0.787 |
+| buf__relaxed | ss | PC | 3.864 | 6.280 | 4.926 |
+| buf__relaxed | tt | A | 0.795 | 0.864 | 0.829 |
+| buf__relaxed | tt | A_N | 0.779 | 0.848 | 0.813 |
+| buf__relaxed | tt | PC | 3.785 | 6.206 | 4.847 |
 | buf__source | ss | A | 0.630 | 0.671 | 0.650 |
 | buf__source | ss | A_N | 0.627 | 0.672 | 0.649 |
 | buf__source | ss | PC | 3.617 | 5.821 | 4.588 |
 | buf__source | tt | A | 0.666 | 0.719 | 0.692 |
 | buf__source | tt | A_N | 0.661 | 0.719 | 0.689 |
 | buf__source | tt | PC | 3.572 | 5.786 | 4.546 |
-| pfal_and2__relaxed | ss | A | 1.815 | 2.494 | 2.127 |
-| pfal_and2__relaxed | ss | A_N | 1.955 | 2.208 | 2.078 |
-| pfal_and2__relaxed | ss | B | 2.043 | 2.693 | 2.345 |
-| pfal_and2__relaxed | ss | B_N | 2.526 | 2.896 | 2.705 |
-| pfal_and2__relaxed | ss | PC | 6.487 | 10.637 | 8.307 |
-| pfal_and2__relaxed | tt | A | 1.825 | 2.546 | 2.156 |
-| pfal_and2__relaxed | tt | A_N | 1.977 | 2.268 | 2.117 |
-| pfal_and2__relaxed | tt | B | 2.052 | 2.747 | 2.375 |
-| pfal_and2__relaxed | tt | B_N | 2.556 | 2.962 | 2.752 |
-| pfal_and2__relaxed | tt | PC | 6.305 | 10.284 | 8.053 |
+| pfal_and2__relaxed | ss | A | 1.340 | 1.917 | 1.602 |
+| pfal_and2__relaxed | ss | A_N | 1.562 | 1.803 | 1.678 |
+| pfal_and2__relaxed | ss | B | 1.514 | 2.064 | 1.768 |
+| pfal_and2__relaxed | ss | B_N | 1.948 | 2.296 | 2.115 |
+| pfal_and2__relaxed | ss | PC | 6.025 | 9.372 | 7.514 |
+| pfal_and2__relaxed | tt | A | 1.388 | 1.966 | 1.652 |
+| pfal_and2__relaxed | tt | A_N | 1.584 | 1.859 | 1.716 |
+| pfal_and2__relaxed | tt | B | 1.567 | 2.114 | 1.820 |
+| pfal_and2__relaxed | tt | B_N | 1.977 | 2.356 | 2.158 |
+| pfal_and2__relaxed | tt | PC | 5.843 | 9.092 | 7.289 |
 | pfal_and2__source | ss | A | 1.206 | 1.686 | 1.426 |
 | pfal_and2__source | ss | A_N | 1.365 | 1.574 | 1.466 |
 | pfal_and2__source | ss | B | 1.354 | 1.790 | 1.557 |

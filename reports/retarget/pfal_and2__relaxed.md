@@ -34,6 +34,24 @@ Retargeted from pfal_and2__source (source template, min_sc rules) by `chmig reta
 | MP1 | licon.11 | 0.050 | 0.055 |
 | MP2 | licon.11 | 0.050 | 0.055 |
 
+## Displacement
+
+Each edge of a drawn rectangle is compared with its place in the source. Gates are counted apart from the diffusion beside them, and implants, NPC and the marker are not counted.
+
+| layer | rectangles moved | largest edge move (um) | total of edge moves (um) |
+|---|---|---|---|
+| CONT | 43 | 0.215 | 4.650 |
+| DIFF | 14 | 0.185 | 2.900 |
+| LI | 19 | 0.225 | 2.200 |
+| MCON | 5 | 0.075 | 0.550 |
+| MET1 | 8 | 0.085 | 0.370 |
+| MET2 | 0 | 0.000 | 0.000 |
+| NWELL | 1 | 0.055 | 0.055 |
+| POLY | 19 | 0.225 | 5.355 |
+| TAP | 2 | 0.055 | 0.130 |
+| VIA1 | 0 | 0.000 | 0.000 |
+| gates | 12 | 0.180 | 2.520 |
+
 ## Contacts
 
 Contacts are kept single; the redundancy pass is not built yet.
