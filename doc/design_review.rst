@@ -875,10 +875,10 @@ code and reported the faults below.
      - medium
      - The bench draws its chains 15 nm short of the relaxed diff/tap.3 and
        times the placement. ``python benches/compact_scaling.py --sizes 100
-       1000 3000`` on the commit that lands this row gave 0.06, 2.1 and
-       6.4 s for the placement of 200, 2,000 and 6,000 edge variables, and
-       0.20, 3.0 and 12.2 s of solving for slices of 109, 1,017 and 3,002
-       rectangles. The slices of the library have about 200 rectangles, so
+       1000 3000`` on commit 62d6b9f gave 0.02, 0.68 and
+       6.0 s for the placement of 200, 2,000 and 6,000 edge variables, and
+       0.22, 3.8 and 10.4 s of solving for slices of 109, 1,017 and 3,002
+       rectangles (times of one run on a machine shared with other jobs). The slices of the library have about 200 rectangles, so
        the growth is accepted for now.
      - ``benches/compact_scaling.py``.
    * - N6

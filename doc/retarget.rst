@@ -266,7 +266,13 @@ top edge and the row's heights move up with it. The command fails when the
 relaxed least pitch of a slice is above the template pitch (design review R4). The contacts are single, so the relaxed
 figure does not yet hold the doubled contacts of the redundancy pass.
 
-From ``make layouts`` at commit 2706330 (``reports/pitch.md``):
+The least pitch depends on the x placement, because a spacing in y is asked
+only of shapes that overlap in x. With every edge placed nearest its source
+place, ``pfal_and2`` keeps more of its drawn x positions and its least pitch
+under ``min_sc`` and ``min`` fell by 0.14 um against the compacted x
+placement of commit 2706330 (3.955 and 3.990 um then).
+
+From ``make layouts`` at commit 62d6b9f (``reports/pitch.md``):
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +286,8 @@ From ``make layouts`` at commit 2706330 (``reports/pitch.md``):
      - 3.170
      - 3.320
    * - pfal_and2
-     - 3.955
-     - 3.990
+     - 3.815
+     - 3.850
      - 4.060
 
 The source pitch of 4.60 um holds every relaxed slice. It is set by routing
@@ -307,12 +313,19 @@ Relaxed slices
      - 5.06 x 4.60
      - 10 nfets W 0.36 to 0.42 um, 12 contact-to-gate spacings
 
-These are from ``make layouts`` at commit 2706330, where
-``chmig retarget`` took 0.34 s (``buf``) and 0.65 s (``pfal_and2``) of
-processor time. Both relaxed
-slices pass ``signoff run signoff/slices.toml`` with DRC, LVS, extraction, LEF,
-logic and arcs, and are characterised like the source ones. Contacts stay
-single until the redundancy pass is built.
+These are from ``make layouts`` in ``.ci/run`` on a clean clone of commit
+62d6b9f, where ``chmig retarget`` took 0.49 s (``buf``) and 0.95 s
+(``pfal_and2``) of processor time, three passes each. The same sizes came
+from commit 2706330 in 0.34 s and 0.65 s. Both relaxed slices pass
+``signoff run signoff/slices.toml`` with DRC, LVS, extraction, LEF, logic and
+arcs, and are characterised like the source ones. Contacts stay single until
+the redundancy pass is built.
+
+The placement nearest the source left less wire in the relaxed slices. The
+wiring capacitance that ``signoff run signoff/slices.toml`` reports fell from
+4.72 to 4.13 fF for ``buf__relaxed`` and from 11.04 to 8.59 fF for
+``pfal_and2__relaxed`` (``.ci/run`` on clean clones of commits 0732aa3 and
+62d6b9f). The source slices keep 3.71 and 8.23 fF.
 
 Faults
 ------

@@ -54,6 +54,18 @@ def measured(text):
     return float(text.split()[0])
 
 
+def judged(capsys, drawing, tmp_path, table_path, short, rule, value):
+    """A drawing at the limit passes; one short of it fails on the rule alone, with the value measured."""
+    code, out, err = check(capsys, drawing.write(tmp_path), table_path)
+    if not short:
+        assert code == 0, out + err
+        return
+    assert code == 1
+    found = shortfalls(out)
+    assert [name for name, *_ in found] == [rule]
+    assert measured(found[0][4]) == value / 1000
+
+
 def mcon_stack(drawing, x, y, left, right, bottom, top, mcon=170):
     """mcon centred on (x, y) under met1 with the given enclosures, on a large li pad."""
     half = mcon // 2
@@ -84,14 +96,7 @@ def test_width(table, table_path, tmp_path, capsys, short):
     width = table.rule("met1.1", "m1") - short
     drawing = Layout(table)
     drawing.box("MET1", 0, 0, width, 1000)
-    code, out, err = check(capsys, drawing.write(tmp_path), table_path)
-    if not short:
-        assert code == 0, out + err
-        return
-    assert code == 1
-    found = shortfalls(out)
-    assert [name for name, *_ in found] == ["met1.1"]
-    assert measured(found[0][4]) == width / 1000
+    judged(capsys, drawing, tmp_path, table_path, short, "met1.1", width)
 
 
 @pytest.mark.parametrize("short", [0, 5], ids=["at_limit", "5nm_short"])
@@ -100,14 +105,7 @@ def test_spacing(table, table_path, tmp_path, capsys, short):
     drawing = Layout(table)
     drawing.box("MET1", 0, 0, 300, 1000)
     drawing.box("MET1", 300 + gap, 0, 600 + gap, 1000)
-    code, out, err = check(capsys, drawing.write(tmp_path), table_path)
-    if not short:
-        assert code == 0, out + err
-        return
-    assert code == 1
-    found = shortfalls(out)
-    assert [name for name, *_ in found] == ["met1.2"]
-    assert measured(found[0][4]) == gap / 1000
+    judged(capsys, drawing, tmp_path, table_path, short, "met1.2", gap)
 
 
 @pytest.mark.parametrize("short", [0, 5], ids=["at_limit", "5nm_short"])
@@ -122,14 +120,7 @@ def test_enclosure(table, table_path, tmp_path, capsys, rule, short):
         # on two opposite sides: only the left side decides, the bottom is short of it too
         side = table.rule("met1.5", "mcon", "m1") - short
         mcon_stack(drawing, 1000, 1000, side, 200, table.rule("met1.5", "mcon", "m1") - 5, 200)
-    code, out, err = check(capsys, drawing.write(tmp_path), table_path)
-    if not short:
-        assert code == 0, out + err
-        return
-    assert code == 1
-    found = shortfalls(out)
-    assert [name for name, *_ in found] == [rule]
-    assert measured(found[0][4]) == side / 1000
+    judged(capsys, drawing, tmp_path, table_path, short, rule, side)
 
 
 @pytest.mark.parametrize("short", [0, 5], ids=["at_limit", "5nm_short"])

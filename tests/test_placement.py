@@ -1,53 +1,22 @@
-import importlib.util
 import random
 import shutil
 
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, script
 from chmig.checks.pins import check_pins
 from chmig.compact import retarget
 from chmig.compact.compactor import Compactor, Shape
 from chmig.compact.graph import ORIGIN, ConstraintError, ConstraintGraph, InfeasibleError
 from chmig.geometry.draw import load_template
-from chmig.rules import relaxed
 from chmig.rules.table import RuleTable
 
 SOURCE = ROOT / "templates" / "source.toml"
 RELAXED = ROOT / "templates" / "relaxed.toml"
-MARGINS = ROOT / "rules" / "margins.toml"
 NEAR_BAND = ROOT / "tests" / "cases" / "retarget" / "near_band.py"
 STRAP = ROOT / "tests" / "cases" / "retarget" / "strap.py"
 SLICES = ("buf", "pfal_and2")
-
-
-def script(path):
-    spec = importlib.util.spec_from_file_location(f"placement_{path.stem}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-@pytest.fixture(scope="session")
-def rules(rules_dir, tmp_path_factory):
-    out = tmp_path_factory.mktemp("placement_rules")
-    for name in ("min_sc.json", "min.json", "layermap.json"):
-        shutil.copy(rules_dir / name, out / name)
-    assert relaxed.cli(["--min", str(out / "min.json"), "--margins", str(MARGINS), "-o", str(out / "relaxed.json")]) == 0
-    return out
-
-
-@pytest.fixture(scope="session")
-def sources(rules, tmp_path_factory):
-    table = RuleTable.load(rules / "min_sc.json")
-    template = load_template(SOURCE)
-    out = tmp_path_factory.mktemp("placement_sources")
-    paths = {}
-    for name in SLICES:
-        paths[name] = out / f"{name}__source.gds"
-        script(ROOT / "slices" / f"{name}.py").draw(table, template).write(paths[name])
-    return paths
 
 
 @pytest.fixture(scope="session")
@@ -222,7 +191,7 @@ def test_the_report_gives_displacement_per_layer(sources, rules):
 
 def test_a_pin_wire_ending_next_to_the_power_clock_track_stays_off_it(rules, tmp_path):
     table = RuleTable.load(rules / "min_sc.json")
-    gds = tmp_path / "near_band__source.gds"
+    gds = tmp_path / "case" / "buf__source.gds"
     script(NEAR_BAND).draw(table, load_template(SOURCE)).write(gds)
 
     # there to the relaxed template and back
@@ -249,7 +218,7 @@ def test_a_pin_wire_ending_next_to_the_power_clock_track_stays_off_it(rules, tmp
 def test_a_pin_left_under_the_power_clock_track_stops_the_retarget(rules, tmp_path, capsys):
     table = RuleTable.load(rules / "min_sc.json")
     template = load_template(SOURCE)
-    gds = tmp_path / "near_band__source.gds"
+    gds = tmp_path / "case" / "buf__source.gds"
     script(NEAR_BAND).draw(table, template, wire_from=-200).write(gds)
     out = tmp_path / "out"
     status = retarget.cli([str(gds), "--from", str(SOURCE), "--to", str(SOURCE), "--rules", str(rules),

@@ -1,5 +1,4 @@
 import dataclasses
-import importlib.util
 import json
 import re
 import shutil
@@ -14,43 +13,12 @@ from chmig.compact.compactor import Compactor, Shape
 from chmig.compact.rulebook import RuleBook
 from chmig.geometry.draw import load_template
 from chmig.geometry.model import load_slice
-from chmig.rules import relaxed
 from chmig.rules.table import RuleTable
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "templates" / "source.toml"
 RELAXED = ROOT / "templates" / "relaxed.toml"
-MARGINS = ROOT / "rules" / "margins.toml"
 OUTPUTS = (".gds", ".json", ".lef", ".md")
-
-
-def slice_script(name):
-    spec = importlib.util.spec_from_file_location(f"retarget_{name}", ROOT / "slices" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-@pytest.fixture(scope="session")
-def rules(rules_dir, tmp_path_factory):
-    out = tmp_path_factory.mktemp("retarget_rules")
-    for name in ("min_sc.json", "min.json", "layermap.json"):
-        shutil.copy(rules_dir / name, out / name)
-    assert relaxed.cli(["--min", str(out / "min.json"), "--margins", str(MARGINS), "-o", str(out / "relaxed.json")]) == 0
-    return out
-
-
-@pytest.fixture(scope="session")
-def sources(rules, tmp_path_factory):
-    table = RuleTable.load(rules / "min_sc.json")
-    template = load_template(SOURCE)
-    out = tmp_path_factory.mktemp("retarget_sources")
-    paths = {}
-    for name in ("buf", "pfal_and2"):
-        gds = out / f"{name}__source.gds"
-        slice_script(name).draw(table, template).write(gds)
-        paths[name] = gds
-    return paths
 
 
 @pytest.fixture(scope="session")
