@@ -227,7 +227,7 @@ def test_directional_takes_the_better_pair(table, table_path, tmp_path, capsys, 
     assert [(name, measured(text)) for name, *_, text in found] == [("met1.5", 0.055)]
 
 
-# a measurement counted by hand
+# one hand count
 
 def test_hand_count(table, table_path, tmp_path, capsys):
     drawing = Layout(table)
