@@ -172,9 +172,8 @@ def classify(model):
     return shapes
 
 
-def read_pin_boxes(gds_path, layer_map):
+def read_pin_boxes(layout, top, layer_map):
     """Boxes of the pin purposes in the top cell of a slice, by layer key."""
-    layout, top = load_layout(gds_path)
     found = {}
     for pin_key, _ in PIN_KEYS.values():
         index = layout.find_layer(*layer_map[pin_key])
@@ -455,6 +454,7 @@ def check_source(source, template_path, template, layer_map_path):
         faults.append(f"it has shapes on {listed}, {which} not supported by the retargeter")
     if faults:
         raise RetargetError(f"{source}: {', and '.join(faults)}")
+    return layout, top
 
 
 def check_track_room(model, template, table):
@@ -494,19 +494,21 @@ def retarget(sources, source_template_path, target_template_path, rules_dir, lay
     layer_map = load_layer_map(layer_map_path)
     started = time.process_time()
     models = []
+    pin_boxes = []
     for source in sources:
-        check_source(source, source_template_path, source_template, layer_map_path)
+        layout, top = check_source(source, source_template_path, source_template, layer_map_path)
         model = load_slice(source, source.with_suffix(".json"), layer_map_path)
         if model.cell != source.stem:
             raise RetargetError(f"{source}: holds cell {model.cell}, not {source.stem}")
         check_track_room(model, target, table)
         models.append(model)
+        pin_boxes.append(read_pin_boxes(layout, top, layer_map))
     frame = frame_of(target, table)
     landing_template = load_pin_template(target_template_path)
     built = []
-    for source, model, name in zip(sources, models, names):
+    for model, boxes, name in zip(models, pin_boxes, names):
         shapes = classify(model)
-        places = pin_places(model, shapes, read_pin_boxes(source, layer_map))
+        places = pin_places(model, shapes, boxes)
         before = {shape.number: tuple(shape.box) for shape in shapes}
         result = Compactor(shapes, table, frame, model.boundary, max_passes=max_passes).run()
         layout = build_layout(result, places, derive(result, table, model, before), layer_map, name)
