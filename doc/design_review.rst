@@ -798,8 +798,9 @@ below.
      - Each is refused with its cause named, a foreign cell with its height
        against the pitch and every unsupported layer in one message.
      - ``tests/test_retarget.py``. A PC track too near the left of ``buf``
-       (0.25 to 1.10 um) still stops as a pin-track cycle without naming
-       ``power_clock.offset_um``, a listed miss
+       (0.25 to 1.10 um) still stops as a positive cycle through the
+       template's power-clock track, or as a pin that reaches no track,
+       without naming ``power_clock.offset_um``, a listed miss
        (``test_a_power_clock_with_too_little_room_on_its_left_names_the_offset``).
    * - Q8
      - Pending rows named chmig's own parts ``tool:``, and figures in the

@@ -365,7 +365,8 @@ def test_power_clock_moved_within_the_slice_is_retargeted(rules, sources, tmp_pa
 
 
 @pytest.mark.xfail(strict=True, reason="an offset inside the slice that leaves the content too little room on its "
-                                       "left still fails as a cycle of pin-track constraints without naming "
+                                       "left still fails as a positive cycle through the template power-clock "
+                                       "track, or as a pin that reaches no track, without naming "
                                        "power_clock.offset_um")
 def test_a_power_clock_with_too_little_room_on_its_left_names_the_offset(rules, sources, tmp_path, capsys):
     status, printed = run(sources["buf"], offset_template(tmp_path, 0.5), rules, tmp_path, capsys)
