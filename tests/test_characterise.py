@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from chmig.characterise import constraints, run
+from chmig.characterise import arcs, constraints, run
 from chmig.characterise.liberty import LibertyError, arc_tables, capacitance, constraint_table, write_liberty
 from chmig.characterise.logic import Expression, LogicError, load_logic
 from chmig.characterise.models import ModelError, fet_lines, full_lines
@@ -16,7 +16,7 @@ from chmig.characterise.ramp import de_bruijn, shortest_safe
 from chmig.characterise.setup import (changes_covered, first_histories, parse_vectors, read_toml, signoff_cell,
                                       signoff_corner)
 from chmig.characterise.spice import Bench, Corner, Run
-from chmig.characterise.stimulus import FAST_EDGE, waveforms
+from chmig.characterise.stimulus import FAST_EDGE, RAMP_FROM_SLEW, waveforms
 from chmig.characterise.verilog import write_verilog
 from chmig.characterise.waveform import MeasureError, Waveform, edge, read_wrdata
 
@@ -887,3 +887,58 @@ def test_safe_ramp_works_and_half_of_it_fails(extracted, tmp_path):
                           tmp_path / "check")
     works = {item["quarter"]: item["works"] for item in found[0]["results"]}
     assert works == {quarter / 2: False, quarter: True}, entry["corner"]
+
+
+# liberty points simulated again with a converged time step
+
+def liberty_point(path, cell, output, sense, slew_index, load_index):
+    """One delay of the written Liberty file, in seconds, with its slew and load."""
+    text = Path(path).read_text()
+    start = text.index(f"cell ({cell}) {{")
+    template = re.search(rf"lu_table_template \(delay_{cell}\) \{{\s*variable_1 : input_net_transition ;\s*"
+                         rf"variable_2 : total_output_net_capacitance ;\s*index_1 \(\"([^\"]+)\"\) ;\s*"
+                         rf"index_2 \(\"([^\"]+)\"\) ;", text)
+    assert template, f"{path}: no delay template of {cell}"
+    slews = [float(value) * NS for value in template.group(1).split(",")]
+    loads = [float(value) * 1e-12 for value in template.group(2).split(",")]
+    pin = re.search(rf"pin \({output}\) \{{\s*direction : output ;(.*?)\n    \}}", text[start:], re.DOTALL)
+    assert pin, f"{path}: no output pin {output} in {cell}"
+    edge_type = "rising_edge" if sense == "rise" else "falling_edge"
+    found = re.search(rf"timing_type : {edge_type} ;\s*cell_{sense} \(delay_{cell}\) \{{\s*values \((.*?)\) ;",
+                      pin.group(1), re.DOTALL)
+    assert found, f"{path}: no cell_{sense} of {output} in {cell}"
+    rows = [[float(value) * NS for value in row.split(",")] for row in re.findall(r'"([^"]+)"', found.group(1))]
+    return rows[slew_index][load_index], slews[slew_index], loads[load_index]
+
+
+# the points that a run with the characterisation's own time step once missed by more than 5%
+CONVERGED = [
+    ("pfal_and2__source", "ss", "Y", "rise", -1, 0),
+]
+
+
+@pytest.mark.parametrize("cell, corner_name, output, sense, slew_index, load_index", CONVERGED)
+def test_liberty_delay_matches_a_converged_run(cell, corner_name, output, sense, slew_index, load_index, extracted,
+                                               tmp_path):
+    table, slew, load = liberty_point(ROOT / "lib" / f"chmig__{corner_name}.lib", cell, output, sense, slew_index,
+                                      load_index)
+    logic = slice_logic(cell)
+    config = signoff_cell(SIGNOFF, cell)
+    corner = signoff_corner(SIGNOFF, corner_name)
+    histories = first_histories(parse_vectors(config.vectors, logic), logic)
+
+    # every pattern of the arc, with no step longer than a thousandth of the PC ramp
+    scratch = Bench(cell, extracted / f"{cell}.spice", corner, logic.inputs + ["PC"], list(logic.outputs), tmp_path)
+    points = arcs.arc_runs(scratch, logic, histories, [slew], [load], config.step, corner.vdd)
+    bench = Bench(cell, extracted / f"{cell}.spice", corner, logic.inputs + ["PC"], list(logic.outputs), tmp_path)
+    chosen = []
+    for point, made in zip(points, scratch.runs):
+        if point.output == output and point.sense == sense:
+            made.resolution = slew * RAMP_FROM_SLEW / 1000
+            bench.add(made)
+            chosen.append(point)
+    assert chosen, f"{cell}: no pattern gives a {sense} of {output}"
+    found = arcs.measure_arcs(chosen, bench.runs, bench.simulate(), config.step, corner.vdd)
+    slowest = max(record["delay"] for record in found)
+    assert abs(table - slowest) <= max(0.05 * slowest, 2 * PS), \
+        f"Liberty {table * 1e9:.3f} ns against {slowest * 1e9:.3f} ns converged"
