@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from chmig.characterise import arcs, constraints, run
+from chmig.characterise import arcs, constraints, run, stimulus
 from chmig.characterise.liberty import LibertyError, arc_tables, capacitance, constraint_table, write_liberty
 from chmig.characterise.logic import Expression, LogicError, load_logic
 from chmig.characterise.models import ModelError, fet_lines, full_lines
@@ -16,7 +16,7 @@ from chmig.characterise.ramp import de_bruijn, shortest_safe
 from chmig.characterise.setup import (changes_covered, first_histories, parse_vectors, read_toml, signoff_cell,
                                       signoff_corner)
 from chmig.characterise.spice import Bench, Corner, Run
-from chmig.characterise.stimulus import FAST_EDGE, RAMP_FROM_SLEW, waveforms
+from chmig.characterise.stimulus import FAST_EDGE, RAMP_FROM_SLEW, RAMP_PIECES, waveforms
 from chmig.characterise.verilog import write_verilog
 from chmig.characterise.waveform import MeasureError, Waveform, edge, read_wrdata
 
@@ -396,7 +396,10 @@ def test_fast_edges_are_centred_on_the_vector():
 def test_ramped_edge_starts_half_a_ramp_late():
     ramp = 2 * NS
     sources, edges = waveforms([{}, {"A": 1}, {"A": 0}], ["A"], STEP, VDD, {(1, "A"): ramp})
-    assert flat(sources["A"][1:3]) == pytest.approx(flat([(STEP + ramp / 2, 0.0), (STEP + 1.5 * ramp, VDD)]))
+    pieces = [(STEP + ramp / 2 + ramp * k / RAMP_PIECES, VDD * k / RAMP_PIECES) for k in range(RAMP_PIECES + 1)]
+    assert flat(sources["A"][1:RAMP_PIECES + 2]) == pytest.approx(flat(pieces))
+    assert pieces[-1] == pytest.approx((STEP + 1.5 * ramp, VDD))
+    assert len(sources["A"]) == RAMP_PIECES + 4
     assert (edges[(1, "A")].start, edges[(1, "A")].stop) == pytest.approx((STEP + ramp / 2, STEP + 1.5 * ramp))
 
 
@@ -476,12 +479,23 @@ def test_boundary_needs_two_offsets(results):
 
 
 def pwl_edges(points, vdd):
-    """Start, half-rail time and end of each change of a pwl source, in ns."""
+    """Start, half-rail time and end of each change of a pwl source, in ns; a ramp drawn
+    in several pieces is one change."""
     found = []
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if v0 != v1:
-            (middle,) = half_rail([t0, t1], [v0, v1], v1 > v0, vdd)
-            found.append((t0 / NS, middle / NS, t1 / NS, "rise" if v1 > v0 else "fall"))
+    index = 0
+    while index < len(points) - 1:
+        rising = points[index + 1][1] > points[index][1]
+        end = index
+        while end < len(points) - 1 and points[end + 1][1] != points[end][1] and \
+                (points[end + 1][1] > points[end][1]) == rising:
+            end += 1
+        if end == index:
+            index += 1
+            continue
+        times, values = zip(*points[index:end + 1])
+        (middle,) = half_rail(times, values, rising, vdd)
+        found.append((times[0] / NS, middle / NS, times[-1] / NS, "rise" if rising else "fall"))
+        index = end
     return found
 
 
@@ -911,6 +925,28 @@ def liberty_point(path, cell, output, sense, slew_index, load_index):
     return rows[slew_index][load_index], slews[slew_index], loads[load_index]
 
 
+def simulated_arc(cell, corner_name, output, sense, slew, load, netlist, folder, largest_step=None):
+    """Delay and transition of the slowest pattern of one arc at one point of the grid."""
+    logic = slice_logic(cell)
+    config = signoff_cell(SIGNOFF, cell)
+    corner = signoff_corner(SIGNOFF, corner_name)
+    histories = first_histories(parse_vectors(config.vectors, logic), logic)
+    made = Bench(cell, netlist, corner, logic.inputs + ["PC"], list(logic.outputs), folder)
+    points = arcs.arc_runs(made, logic, histories, [slew], [load], config.step, corner.vdd)
+    bench = Bench(cell, netlist, corner, logic.inputs + ["PC"], list(logic.outputs), folder)
+    chosen = []
+    for point, entry in zip(points, made.runs):
+        if point.output == output and point.sense == sense:
+            if largest_step is not None:
+                entry.resolution = largest_step
+            bench.add(entry)
+            chosen.append(point)
+    assert chosen, f"{cell}: no pattern gives a {sense} of {output}"
+    found = arcs.measure_arcs(chosen, bench.runs, bench.simulate(), config.step, corner.vdd)
+    slowest = max(found, key=lambda record: record["delay"])
+    return slowest["delay"], slowest["transition"]
+
+
 # the points that a run with the characterisation's own time step once missed by more than 5%
 CONVERGED = [
     ("pfal_and2__source", "ss", "Y", "rise", -1, 0),
@@ -922,23 +958,23 @@ def test_liberty_delay_matches_a_converged_run(cell, corner_name, output, sense,
                                                tmp_path):
     table, slew, load = liberty_point(ROOT / "lib" / f"chmig__{corner_name}.lib", cell, output, sense, slew_index,
                                       load_index)
-    logic = slice_logic(cell)
-    config = signoff_cell(SIGNOFF, cell)
-    corner = signoff_corner(SIGNOFF, corner_name)
-    histories = first_histories(parse_vectors(config.vectors, logic), logic)
+    # no step longer than a thousandth of the PC ramp, over the whole run
+    delay, _ = simulated_arc(cell, corner_name, output, sense, slew, load, extracted / f"{cell}.spice", tmp_path,
+                             largest_step=slew * RAMP_FROM_SLEW / 1000)
+    assert abs(table - delay) <= max(0.05 * delay, 2 * PS), \
+        f"Liberty {table * 1e9:.3f} ns against {delay * 1e9:.3f} ns converged"
 
-    # every pattern of the arc, with no step longer than a thousandth of the PC ramp
-    scratch = Bench(cell, extracted / f"{cell}.spice", corner, logic.inputs + ["PC"], list(logic.outputs), tmp_path)
-    points = arcs.arc_runs(scratch, logic, histories, [slew], [load], config.step, corner.vdd)
-    bench = Bench(cell, extracted / f"{cell}.spice", corner, logic.inputs + ["PC"], list(logic.outputs), tmp_path)
-    chosen = []
-    for point, made in zip(points, scratch.runs):
-        if point.output == output and point.sense == sense:
-            made.resolution = slew * RAMP_FROM_SLEW / 1000
-            bench.add(made)
-            chosen.append(point)
-    assert chosen, f"{cell}: no pattern gives a {sense} of {output}"
-    found = arcs.measure_arcs(chosen, bench.runs, bench.simulate(), config.step, corner.vdd)
-    slowest = max(record["delay"] for record in found)
-    assert abs(table - slowest) <= max(0.05 * slowest, 2 * PS), \
-        f"Liberty {table * 1e9:.3f} ns against {slowest * 1e9:.3f} ns converged"
+
+@pytest.mark.parametrize("cell, corner_name, output, sense, slew_index, load_index", CONVERGED)
+def test_twice_the_ramp_pieces_move_the_arc_by_less_than_1_percent(cell, corner_name, output, sense, slew_index,
+                                                                    load_index, extracted, tmp_path, monkeypatch):
+    _, slew, load = liberty_point(ROOT / "lib" / f"chmig__{corner_name}.lib", cell, output, sense, slew_index,
+                                  load_index)
+    found = []
+    for pieces in (RAMP_PIECES, 2 * RAMP_PIECES):
+        monkeypatch.setattr(stimulus, "RAMP_PIECES", pieces)
+        found.append(simulated_arc(cell, corner_name, output, sense, slew, load, extracted / f"{cell}.spice",
+                                   tmp_path / str(pieces)))
+    (delay, transition), (finer_delay, finer_transition) = found
+    assert delay == pytest.approx(finer_delay, rel=0.01)
+    assert transition == pytest.approx(finer_transition, rel=0.01)

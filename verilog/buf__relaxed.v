@@ -22,7 +22,7 @@ module buf__relaxed (A, A_N, Y, Y_N, PC, VDD, VSS);
   assign Y_N = state_y_n;
 
   specify
-    (PC => Y) = (0.768, 0.471);
+    (PC => Y) = (0.768, 0.469);
     (PC => Y_N) = (0.766, 0.468);
     $setuphold(posedge PC, posedge A, -0.439, 0.000);
     $setuphold(posedge PC, negedge A, 0.000, 0.382);

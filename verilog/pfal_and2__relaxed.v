@@ -23,13 +23,13 @@ module pfal_and2__relaxed (A, A_N, B, B_N, Y, Y_N, PC, VDD, VSS);
 
   specify
     (PC => Y) = (0.234, 0.463);
-    (PC => Y_N) = (0.179, 0.488);
-    $setuphold(posedge PC, posedge A, 0.416, 0.000);
+    (PC => Y_N) = (0.180, 0.488);
+    $setuphold(posedge PC, posedge A, 0.402, 0.000);
     $setuphold(posedge PC, negedge A, 0.000, 0.319);
     $setuphold(posedge PC, posedge A_N, 0.332, 0.000);
     $setuphold(posedge PC, negedge A_N, 0.000, 0.332);
     $setuphold(posedge PC, posedge B, 0.402, 0.000);
-    $setuphold(posedge PC, negedge B, 0.000, 0.402);
+    $setuphold(posedge PC, negedge B, 0.000, 0.416);
     $setuphold(posedge PC, posedge B_N, 0.332, 0.000);
     $setuphold(posedge PC, negedge B_N, 0.000, 0.346);
   endspecify

@@ -22,15 +22,15 @@ module pfal_and2__source (A, A_N, B, B_N, Y, Y_N, PC, VDD, VSS);
   assign Y_N = state_y_n;
 
   specify
-    (PC => Y) = (0.194, 0.447);
-    (PC => Y_N) = (0.138, 0.471);
-    $setuphold(posedge PC, posedge A, 0.416, 0.000);
+    (PC => Y) = (0.195, 0.447);
+    (PC => Y_N) = (0.139, 0.471);
+    $setuphold(posedge PC, posedge A, 0.402, 0.000);
     $setuphold(posedge PC, negedge A, 0.000, 0.360);
     $setuphold(posedge PC, posedge A_N, 0.332, 0.000);
     $setuphold(posedge PC, negedge A_N, 0.000, 0.291);
-    $setuphold(posedge PC, posedge B, 0.402, 0.000);
+    $setuphold(posedge PC, posedge B, 0.388, 0.000);
     $setuphold(posedge PC, negedge B, 0.000, 0.374);
     $setuphold(posedge PC, posedge B_N, 0.332, 0.000);
-    $setuphold(posedge PC, negedge B_N, 0.000, 0.291);
+    $setuphold(posedge PC, negedge B_N, 0.000, 0.305);
   endspecify
 endmodule

@@ -4,6 +4,11 @@ from dataclasses import dataclass
 FAST_EDGE = 1e-9 / 12
 
 RAMP_FROM_SLEW = 1 / 0.6
+
+# ngspice ends a time step at every corner of a pwl source, so a measured ramp drawn in
+# this many straight pieces takes no step longer than this share of it
+RAMP_PIECES = 40
+
 PHASES = ("inputs", "evaluate", "release", "recover")
 
 
@@ -30,7 +35,8 @@ def waveforms(vectors, pins, step, vdd, ramps=None):
 
     Vector k takes effect at k * step. A pin that changes there moves in FAST_EDGE,
     centred on that time, unless ramps names (k, pin): that edge starts half a ramp
-    later and lasts the whole ramp, as the sign-off places a measured edge.
+    later and lasts the whole ramp, as the sign-off places a measured edge, and is
+    drawn as RAMP_PIECES equal straight pieces.
     Returns the sources and, for each ramped edge, its start and stop.
     """
     ramps = ramps or {}
@@ -54,7 +60,10 @@ def waveforms(vectors, pins, step, vdd, ramps=None):
                 if ramp <= 0 or time + 1.5 * ramp >= (index + 1) * step - FAST_EDGE:
                     raise ValueError(f"a ramp of {ramp:.3e} s does not fit in a step of {step:.3e} s")
                 start, stop = time + ramp / 2, time + 1.5 * ramp
-                points[pin] += [(start, levels[pin] * vdd), (stop, value * vdd)]
+                low, high = levels[pin] * vdd, value * vdd
+                points[pin] += [(start + ramp * k / RAMP_PIECES, low + (high - low) * k / RAMP_PIECES)
+                                for k in range(RAMP_PIECES)]
+                points[pin].append((stop, high))
                 edges[(index, pin)] = Edge(start, stop)
             else:
                 points[pin] += [(time - FAST_EDGE / 2, levels[pin] * vdd), (time + FAST_EDGE / 2, value * vdd)]
