@@ -908,14 +908,16 @@ def test_safe_ramp_works_and_half_of_it_fails(extracted, tmp_path):
 def liberty_point(path, cell, output, sense, slew_index, load_index):
     """One delay of the written Liberty file, in seconds, with its slew and load."""
     text = Path(path).read_text()
-    start = text.index(f"cell ({cell}) {{")
+    start = text.index(f"  cell ({cell}) {{")
+    end = text.find("\n  cell (", start + 1)
+    block = text[start:end if end > 0 else len(text)]
     template = re.search(rf"lu_table_template \(delay_{cell}\) \{{\s*variable_1 : input_net_transition ;\s*"
                          rf"variable_2 : total_output_net_capacitance ;\s*index_1 \(\"([^\"]+)\"\) ;\s*"
                          rf"index_2 \(\"([^\"]+)\"\) ;", text)
     assert template, f"{path}: no delay template of {cell}"
     slews = [float(value) * NS for value in template.group(1).split(",")]
     loads = [float(value) * 1e-12 for value in template.group(2).split(",")]
-    pin = re.search(rf"pin \({output}\) \{{\s*direction : output ;(.*?)\n    \}}", text[start:], re.DOTALL)
+    pin = re.search(rf"pin \({output}\) \{{\s*direction : output ;(.*?)\n    \}}", block, re.DOTALL)
     assert pin, f"{path}: no output pin {output} in {cell}"
     edge_type = "rising_edge" if sense == "rise" else "falling_edge"
     found = re.search(rf"timing_type : {edge_type} ;\s*cell_{sense} \(delay_{cell}\) \{{\s*values \((.*?)\) ;",
@@ -947,7 +949,7 @@ def simulated_arc(cell, corner_name, output, sense, slew, load, netlist, folder,
     return slowest["delay"], slowest["transition"]
 
 
-# the points that a run with the characterisation's own time step once missed by more than 5%
+# cell, corner, output, edge, and the slew and load index of the point
 CONVERGED = [
     ("pfal_and2__source", "ss", "Y", "rise", -1, 0),
 ]
