@@ -36,7 +36,7 @@ chmig retargets pitch-matched adiabatic datapath slices on SKY130 (2N-2N2P, PFAL
 | `make stacks` | `build/gds/STACK__TEMPLATE.gds`, its netlist and LEF, for each stack of the template's `[stacks]` table, and the abutment array `abut__TEMPLATE` |
 | `make signoff` | `signoff run` on `signoff/slices.toml` and `signoff/stacks.toml`, then the pending list |
 
-Cell names carry the template (`pfal_and2__source`). The committed views in `lef/`, `lib/`, `verilog/` and `reports/` are written by the flow, and `signoff` compares them with the rebuilt ones. `.ci/run` on a clean clone of commit 62d6b9f took 426 s on 8 cores, 224 s of it characterisation of the four slices and 96 s the unit tests.
+Cell names carry the template (`pfal_and2__source`). The committed views in `lef/`, `lib/`, `verilog/` and `reports/` are written by the flow, and `signoff` compares them with the rebuilt ones. `.ci/run` on a clean clone of commit e92f0ee took 550 s on 8 cores, 252 s of it characterisation of the four slices and 138 s the unit tests.
 
 ## Slices built
 
