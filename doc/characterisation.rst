@@ -53,19 +53,20 @@ one ngspice process with one thread, and the constraint brackets take four
 more processes. The integration settings are those of the sign-off's own arc
 benches.
 
-In the Liberty tables the output trails the 20 ns ramp of the last slew by 0.12
-to 3.4 ns, a small share of the ramp, so its half-rail crossing needs time
-steps far shorter than the ramp. The measured PC ramp is therefore drawn as 40
-equal straight pieces, and because ngspice ends a time step at every corner of
-a PWL source, no step is longer than a fortieth of the ramp while PC moves.
-Elsewhere a step is at most the ramp or a tenth of a vector, whichever is
-shorter. A run of ``chmig characterise corner`` with 80 pieces on every cell
-and corner, beside ``make models`` on commit e461eb2, moved no delay or
-transition by more than 0.51% and 19 of the 144 setup and hold points by one
-bracket of their search (14 to 22 ps). In ``tests/test_characterise.py`` one
-point at the 12 ns slew is simulated with twice the pieces, which must move it
-by less than 1%, and with no step longer than a thousandth of the ramp over the
-whole run, which must agree with the Liberty delay within 5% or 2 ps.
+In the Liberty tables that ``make models`` wrote on commit e461eb2, the output
+trails the 20 ns ramp of the last slew by 0.12 to 3.4 ns, a small share of the
+ramp, so its half-rail crossing needs time steps far shorter than the ramp. The
+measured PC ramp is therefore drawn as 40 equal straight pieces, and because
+ngspice ends a time step at every corner of a PWL source, no step is longer
+than a fortieth of the ramp while PC moves. Elsewhere a step is at most the
+ramp or a tenth of a vector, whichever is shorter. A run of ``chmig
+characterise corner`` with 80 pieces on every cell and corner, beside that
+build, moved no delay or transition by more than 0.51% and 19 of the 144 setup
+and hold points by one bracket of their search (14 to 22 ps). In
+``tests/test_characterise.py`` one point at the 12 ns slew is simulated with
+twice the pieces, which must move it by less than 1%, and with no step longer
+than a thousandth of the ramp over the whole run, which must agree with the
+Liberty delay within 5% or 2 ps.
 
 Each bench replays the cell's sign-off vectors around the measured edge. A
 vector lasts ``step_ns`` (50 ns for both slices), unmeasured pins switch in
