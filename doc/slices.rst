@@ -152,12 +152,13 @@ the boundary, and no pin lies under the PC track. ``chmig pins`` finds that
 landing from the written GDS for every slice.
 
 The n-well is tied to VDD, never to PC, so no junction is forward-biased while
-PC swings. The pMOS latch source on PC sits directly under the PC track, where
-an mcon, a met1 pad and a via1 join it to the track, so a slice draws no met2
-besides the track. In ``pfal_and2`` a met1 column under the track carries PC
-down to the nMOS row, a met1 strap along that row reaches the source of the
-series tree, and an li track reaches the B_N source at the left end. The Y
-column starts at track 0, fed from its drain by li, so that the strap passes
+PC swings between 0 and VDD. VDD must therefore be at its level before the
+power clock swings. The pMOS latch source on PC sits directly under the PC
+track, where an mcon, a met1 pad and a via1 join it to the track, so a slice
+draws no met2 besides the track. In ``pfal_and2`` a met1 column under the track
+carries PC down to the nMOS row, a met1 strap along that row reaches the source
+of the series tree, and an li track reaches the B_N source at the left end. The
+Y column starts at track 0, fed from its drain by li, so that the strap passes
 under it.
 
 Slices at the source template
