@@ -933,17 +933,15 @@ def simulated_arc(cell, corner_name, output, sense, slew, load, netlist, folder,
     config = signoff_cell(SIGNOFF, cell)
     corner = signoff_corner(SIGNOFF, corner_name)
     histories = first_histories(parse_vectors(config.vectors, logic), logic)
-    made = Bench(cell, netlist, corner, logic.inputs + ["PC"], list(logic.outputs), folder)
-    points = arcs.arc_runs(made, logic, histories, [slew], [load], config.step, corner.vdd)
     bench = Bench(cell, netlist, corner, logic.inputs + ["PC"], list(logic.outputs), folder)
-    chosen = []
-    for point, entry in zip(points, made.runs):
-        if point.output == output and point.sense == sense:
-            if largest_step is not None:
-                entry.resolution = largest_step
-            bench.add(entry)
-            chosen.append(point)
-    assert chosen, f"{cell}: no pattern gives a {sense} of {output}"
+    points = arcs.arc_runs(bench, logic, histories, [slew], [load], config.step, corner.vdd)
+    kept = [(point, entry) for point, entry in zip(points, bench.runs)
+            if point.output == output and point.sense == sense]
+    assert kept, f"{cell}: no pattern gives a {sense} of {output}"
+    chosen, bench.runs = (list(column) for column in zip(*kept))
+    if largest_step is not None:
+        for entry in bench.runs:
+            entry.resolution = largest_step
     found = arcs.measure_arcs(chosen, bench.runs, bench.simulate(), config.step, corner.vdd)
     slowest = max(found, key=lambda record: record["delay"])
     return slowest["delay"], slowest["transition"]
